@@ -1,0 +1,3 @@
+from ocaps.cli import main
+
+raise SystemExit(main())

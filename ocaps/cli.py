@@ -1,0 +1,81 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ocaps import compare, design, netlist
+
+DEFAULT_DESIGN = Path("designs/cpldo.toml")
+DEFAULT_NETLIST = Path("build/netlist")
+DEFAULT_SCHEMATIC_VALUES = Path("build/signoff/cpldo.sim.pass/spec/values.csv")
+DEFAULT_EXTRACTED_VALUES = Path("build/signoff/cpldo/spec/values.csv")
+DEFAULT_LIMITS = Path("signoff/cpldo.limits.toml")
+DEFAULT_COMPARISON = Path("build/pass/compare.md")
+
+
+def check(arguments):
+    design.load(arguments.design)
+    print(f"{arguments.design}: ok")
+
+
+def write_netlists(arguments):
+    design_point = design.load(arguments.design)
+    for path in netlist.write(design_point, arguments.out):
+        print(path)
+
+
+def compare_pass(arguments):
+    out = arguments.out
+    try:
+        # a report left from an earlier run must not stand in for this one
+        out.unlink(missing_ok=True)
+
+        corners = compare.read_corners(arguments.limits)
+        schematic = compare.read_values(arguments.schematic, arguments.row, "schematic")
+        extracted = compare.read_values(arguments.extracted, arguments.row, "layout")
+        result = compare.compare(schematic, extracted, corners, arguments.limit_mv)
+        text = compare.table(result)
+
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text, encoding="utf-8")
+    except OSError as error:
+        raise compare.CompareError(f"{out}: cannot be written ({error.strerror})") from None
+
+    print(text, end="")
+    return 0 if result.passed else 1
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ocaps", description="Sizing tool for SKY130 analog blocks.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    command = commands.add_parser("check", help="validate a design point")
+    command.add_argument("design", type=Path, metavar="DESIGN")
+    command.set_defaults(run=check)
+
+    command = commands.add_parser("netlist", help="render the cell netlists of a design point")
+    command.add_argument("design", type=Path, nargs="?", default=DEFAULT_DESIGN, metavar="DESIGN")
+    command.add_argument("--out", type=Path, default=DEFAULT_NETLIST, metavar="DIR")
+    command.set_defaults(run=write_netlists)
+
+    command = commands.add_parser(
+        "compare-pass", help="compare the extracted pass device VGS with the schematic at every corner"
+    )
+    command.add_argument("--schematic", type=Path, default=DEFAULT_SCHEMATIC_VALUES, metavar="PATH")
+    command.add_argument("--extracted", type=Path, default=DEFAULT_EXTRACTED_VALUES, metavar="PATH")
+    command.add_argument("--row", default="pass_vgs_10ma")
+    command.add_argument("--limits", type=Path, default=DEFAULT_LIMITS, metavar="PATH")
+    command.add_argument("--limit-mv", type=float, default=10.0, metavar="MV")
+    command.add_argument("--out", type=Path, default=DEFAULT_COMPARISON, metavar="PATH")
+    command.set_defaults(run=compare_pass)
+
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        status = arguments.run(arguments)
+    except (design.DesignError, netlist.NetlistError, compare.CompareError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    return status or 0

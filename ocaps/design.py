@@ -1,0 +1,249 @@
+import json
+import math
+import tomllib
+from dataclasses import MISSING, dataclass, fields
+from pathlib import Path
+
+KIT = "sky130"
+
+MIN_LENGTH_UM = {
+    "nfet_01v8": 0.15,
+    "nfet_01v8_lvt": 0.15,
+    "pfet_01v8": 0.15,
+    "pfet_01v8_lvt": 0.35,
+}
+MIN_WIDTH_UM = dict.fromkeys(MIN_LENGTH_UM, 0.42)
+
+RESISTOR = "res_xhigh_po"
+CAPACITOR = "cap_mim_m3_1"
+
+# device of every section
+SECTION_DEVICES = {
+    "mp": "nfet_01v8_lvt",
+    "cl": CAPACITOR,
+    "rg": RESISTOR,
+    "c2": CAPACITOR,
+    "r_c2mid": RESISTOR,
+    "cm": CAPACITOR,
+    "rm": RESISTOR,
+    "r1": RESISTOR,
+    "r2": RESISTOR,
+    "m1_m2": "pfet_01v8_lvt",
+    "m3_m4": "nfet_01v8",
+    "m5": "pfet_01v8_lvt",
+    "m6_m7": "nfet_01v8",
+    "mu": "pfet_01v8_lvt",
+    "pump_switch": "pfet_01v8",
+    "cfly": CAPACITOR,
+    "cr": CAPACITOR,
+    "mf1": "pfet_01v8_lvt",
+    "mf_diode": "nfet_01v8_lvt",
+    "rf3": RESISTOR,
+}
+
+
+class DesignError(Exception):
+    def __init__(self, path, key, reason):
+        self.path = Path(path)
+        self.key = key
+        self.reason = reason
+        super().__init__(f"{path}: {key}: {reason}" if key else f"{path}: {reason}")
+
+
+# Integer fields must be positive integers and float fields positive finite
+# numbers, so the dataclasses below are also the schema of the file.
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    device: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Resistor:
+    device: str
+    r_kohm: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    device: str
+    c_pf: float
+    series: int = 1
+
+
+@dataclass(frozen=True)
+class Choice:
+    pump_stages: int
+    string_diodes: int
+    cco_stages: int
+    cco_fmin_mhz: float
+    cco_fmax_mhz: float
+    vddp_v: float
+
+
+@dataclass(frozen=True)
+class Design:
+    source: Path
+    kit: str
+    choice: Choice
+    mp: Mosfet
+    cl: Capacitor
+    rg: Resistor
+    c2: Capacitor
+    r_c2mid: Resistor
+    cm: Capacitor
+    rm: Resistor
+    r1: Resistor
+    r2: Resistor
+    m1_m2: Mosfet
+    m3_m4: Mosfet
+    m5: Mosfet
+    m6_m7: Mosfet
+    mu: Mosfet
+    pump_switch: Mosfet
+    cfly: Capacitor
+    cr: Capacitor
+    mf1: Mosfet
+    mf_diode: Mosfet
+    rf3: Resistor
+
+    def devices(self):
+        return {name: getattr(self, name) for name in SECTION_DEVICES}
+
+
+DEVICE_CLASSES = {
+    **dict.fromkeys(MIN_LENGTH_UM, Mosfet),
+    RESISTOR: Resistor,
+    CAPACITOR: Capacitor,
+}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise DesignError(path, None, "file not found") from None
+    except OSError as error:
+        raise DesignError(path, None, f"cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError(path, None, "invalid TOML, not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(path, None, f"invalid TOML, {_one_line(error)}") from None
+    return _design(path, data)
+
+
+def _design(path, data):
+    if "kit" not in data:
+        raise DesignError(path, "kit", "missing key")
+    if data["kit"] != KIT:
+        raise DesignError(path, "kit", f"must be {_show(KIT)}, got {_show(data['kit'])}")
+
+    known = ["kit", "choice", *SECTION_DEVICES]
+    for key in data:
+        if key not in known:
+            raise DesignError(path, key, "unknown key")
+
+    choice = Choice(**_read_table(path, data, "choice", Choice))
+    if choice.cco_fmin_mhz >= choice.cco_fmax_mhz:
+        raise DesignError(
+            path,
+            "choice.cco_fmax_mhz",
+            f"{choice.cco_fmax_mhz} MHz is not above choice.cco_fmin_mhz ({choice.cco_fmin_mhz} MHz)",
+        )
+
+    devices = {name: _device(path, data, name) for name in SECTION_DEVICES}
+    return Design(source=path, kit=KIT, choice=choice, **devices)
+
+
+def _device(path, data, name):
+    table = _table(path, data, name)
+    expected = SECTION_DEVICES[name]
+    if "device" not in table:
+        raise DesignError(path, f"{name}.device", "missing key")
+    if table["device"] != expected:
+        raise DesignError(path, f"{name}.device", f"must be {expected}, got {_show(table['device'])}")
+
+    kind = DEVICE_CLASSES[expected]
+    device = kind(**_read_table(path, data, name, kind))
+    if kind is Mosfet:
+        for key, value, minimum in (
+            ("l", device.l, MIN_LENGTH_UM[expected]),
+            ("w", device.w, MIN_WIDTH_UM[expected]),
+        ):
+            if value < minimum:
+                raise DesignError(
+                    path,
+                    f"{name}.{key}",
+                    f"{value} um is below the kit minimum of {minimum} um for {expected}",
+                )
+    return device
+
+
+def _table(path, data, name):
+    if name not in data:
+        raise DesignError(path, name, "missing table")
+    table = data[name]
+    if not isinstance(table, dict):
+        raise DesignError(path, name, f"expected a table, got {_show(table)}")
+    return table
+
+
+def _read_table(path, data, name, kind):
+    table = _table(path, data, name)
+    schema = fields(kind)
+    names = [field.name for field in schema]
+    for key in table:
+        if key not in names:
+            raise DesignError(path, f"{name}.{key}", f"unknown key, expected one of {', '.join(names)}")
+
+    values = {}
+    for field in schema:
+        key = f"{name}.{field.name}"
+        if field.name not in table:
+            if field.default is MISSING:
+                raise DesignError(path, key, "missing key")
+            continue
+        values[field.name] = _value(path, key, table[field.name], field.type)
+    return values
+
+
+def _value(path, key, value, kind):
+    if kind is str:
+        if not isinstance(value, str):
+            raise DesignError(path, key, f"expected a string, got {_show(value)}")
+        return value
+
+    # bool is a subclass of int in Python, TOML keeps them apart
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise DesignError(path, key, f"expected an integer, got {_show(value)}")
+    elif isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(path, key, f"expected a number, got {_show(value)}")
+    elif not math.isfinite(value):
+        raise DesignError(path, key, f"must be finite, got {_show(value)}")
+
+    if value <= 0:
+        raise DesignError(path, key, f"must be positive, got {_show(value)}")
+    return kind(value)
+
+
+def _show(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "an array"
+    return _one_line(value)
+
+
+def _one_line(value):
+    return " ".join(str(value).split())

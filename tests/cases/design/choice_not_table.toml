@@ -1,0 +1,2 @@
+kit = "sky130"
+choice = 3

@@ -1,0 +1,4 @@
+kit = "sky130"
+
+[choice
+pump_stages = 1

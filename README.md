@@ -1,0 +1,49 @@
+# OCAPS
+
+OCAPS sizes analog blocks on the SKY130 1.8 V devices by closing the loop between hand equations and batch ngspice runs. Its first block is `cpldo`, a low-dropout regulator for 1.62 to 1.98 V in and 1.2 V out, whose pass device is an nfet_01v8_lvt source follower with its gate fed from a closed-loop charge pump, after "A Wide Input Voltage Range, High PSR Low-Dropout Regulator with a Closed-Loop Charge Pump for Sensor Front-End Circuits" (Niu, Lai and Wang).
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. Each creates the virtual environment in `.venv` when it is missing.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every netlist and layout from source, runs `signoff run signoff/cpldo.toml`, then the project's own comparison of extracted and schematic figures |
+| `make test` | runs the tests |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints.
+
+Smaller targets are `make netlist`, `make layout`, `make build` and `make compare`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command (DRC, LVS, extraction, benches at every corner, lock and faults); it must be on PATH |
+| ngspice 45 | every simulation |
+| Magic 8.3 with the sky130A PDK under `$PDK_ROOT` | layout generation, extraction |
+| Netgen, KLayout | used by `signoff` for LVS and DRC |
+| Python 3.11 | the `ocaps` package, with numpy, scipy, optuna, jinja2, spicelib and matplotlib from PyPI |
+| GNU make | the commands above |
+
+The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `make` installs the Python packages into `.venv`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ocaps/` | the Python package: design-point reader, netlist renderer, own checks, command line |
+| `designs/` | design points, `cpldo.toml` |
+| `templates/` | Jinja2 SPICE templates of every cell |
+| `layout/` | layout generators that write Magic Tcl |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | `cpldo.toml`, the locked limits `cpldo.limits.toml` and the pending list |
+| `doc/` | cell notes, flow costs and the design review table |
+| `tests/` | pytest tests, `tests/cases` for own inputs, `tests/fixtures` for files from elsewhere |
+
+## Cells
+
+| Cell | State | Notes |
+|---|---|---|
+| `cpldo_pass` | laid out, DRC, LVS and RC extraction through `signoff` | the pass device MP, see doc/pass.md |
+| `cpldo` | schematic and layout not built yet | the whole regulator |
