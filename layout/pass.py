@@ -32,6 +32,9 @@ SUB_RING = 1.6
 RING_METAL = 0.5
 CONTACT_KEEPOUT = 0.3
 
+# below this length the kit's generator staggers the gate contacts and widens the pitch
+SHORTEST_L = 0.3
+
 # sheet resistance of metal 1 and metal 2 in the kit, ohm per square
 SHEET_MET = 0.125
 
@@ -68,6 +71,8 @@ def row_count(fingers, w, l):
 
 class Pass:
     def __init__(self, w, l, fingers, device="nfet_01v8_lvt"):
+        if l < SHORTEST_L:
+            raise ValueError(f"{l} um is below {SHORTEST_L} um, the shortest finger this generator draws")
         self.w, self.l, self.fingers, self.device = w, l, fingers, device
         self.rows = row_count(fingers, w, l)
         self.per_row = fingers // self.rows
@@ -215,7 +220,11 @@ def main(argv=None):
         return 1
 
     mp = design.mp
-    layout = Pass(mp.w, mp.l, mp.fingers, mp.device)
+    try:
+        layout = Pass(mp.w, mp.l, mp.fingers, mp.device)
+    except ValueError as error:
+        print(f"{args.design}: mp.l: {error}", file=sys.stderr)
+        return 1
     lines = layout.lines()
     lines += ["select top cell", f"gds write {args.gds}", "quit -noprompt"]
     tcl = Path(args.tcl)

@@ -129,3 +129,24 @@ def test_cli_rejects_bad_design(tmp_path):
     assert result.returncode == 1
     assert "kit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not tcl.exists()
+
+
+def test_shortest_drawn_length():
+    assert pass_layout.Pass(10.0, 0.3, 200).rows >= 1
+    with pytest.raises(ValueError, match="0.3 um"):
+        pass_layout.Pass(10.0, 0.29, 200)
+
+
+def test_cli_rejects_short_finger(tmp_path):
+    short = tmp_path / "short.toml"
+    text = (ROOT / "designs" / "cpldo.toml").read_text()
+    short.write_text(text.replace('w = 10.0\nl = 0.5\nfingers = 200', 'w = 10.0\nl = 0.15\nfingers = 200'))
+    assert "l = 0.15" in short.read_text()
+    tcl = tmp_path / "pass.tcl"
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "pass.py"), str(short), "--tcl", str(tcl), "--gds", str(tmp_path / "pass.gds")],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"{short}: mp.l: 0.15 um is below 0.3 um, the shortest finger this generator draws"
+    assert not tcl.exists()

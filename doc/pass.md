@@ -18,6 +18,8 @@ layout/pass.py writes the Magic Tcl. The fingers are drawn by Magic's sky130 dev
 - A p-tap strip between each pair of rows keeps every n-diffusion within 15 µm of a tap in the deep n-well, which the kit's latch-up rule asks for.
 - The p-tap ring (VOUT) lies inside the deep n-well, the n-tap ring (VIN) on its edge with the kit's n-well ring, and the substrate ring (VSS) outside. Each ring is closed, carries a metal 1 ring over its local interconnect, and is reached from its bus by via 1 where the bus crosses it.
 
+The generator draws fingers of 0.3 µm and longer. Below that the kit's generator staggers the gate contacts and widens the finger pitch to 0.48 µm, which the straps and gate bars here do not follow, so it refuses such a design point with one line. A probe on 2026-12-22 at L 0.15 µm failed drc and lvs, while L 0.3 µm with 200 fingers and L 0.5 µm with 100 fingers passed both (`signoff run --only drc,lvs` on copies of the design point). Shorter fingers are on the pending list.
+
 The cell measures 62.7 µm by 56.6 µm, 3,550 µm² (the area figure of the signoff run below).
 
 The straps are sized for 10 mA. A source strap carries 2.5 mA on 4.35 µm of metal 2, and the VOUT bus carries 5 mA each way from its label at mid-height. With 0.125 Ω per square, the mean drop from the VOUT label to the sources is 0.95 mV along the straps and 0.83 mV along the bus, 1.8 mV in all (`Pass.strap_drop_mv`). The drain side drops as much, which moves VGS only through the output conductance. The extracted VGS at 10 mA lies 3.1 to 3.2 mV above the schematic's, so contacts, local interconnect and via 1 add about 1.4 mV to the hand figure of the straps.
