@@ -118,14 +118,19 @@ def test_strap_drop_hand_figure(real):
     assert 0.5 < layout.strap_drop_mv() < 5.0
 
 
+def run_generator(design, folder):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "pass.py"), str(design),
+         "--tcl", str(folder / "pass.tcl"), "--gds", str(folder / "pass.gds")],
+        capture_output=True, text=True,
+    )
+
+
 def test_cli_rejects_bad_design(tmp_path):
     bad = tmp_path / "bad.toml"
     bad.write_text((ROOT / "designs" / "cpldo.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"'))
     tcl = tmp_path / "pass.tcl"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "layout" / "pass.py"), str(bad), "--tcl", str(tcl), "--gds", str(tmp_path / "pass.gds")],
-        capture_output=True, text=True,
-    )
+    result = run_generator(bad, tmp_path)
     assert result.returncode == 1
     assert "kit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not tcl.exists()
@@ -143,10 +148,7 @@ def test_cli_rejects_short_finger(tmp_path):
     short.write_text(text.replace('w = 10.0\nl = 0.5\nfingers = 200', 'w = 10.0\nl = 0.15\nfingers = 200'))
     assert "l = 0.15" in short.read_text()
     tcl = tmp_path / "pass.tcl"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "layout" / "pass.py"), str(short), "--tcl", str(tcl), "--gds", str(tmp_path / "pass.gds")],
-        capture_output=True, text=True,
-    )
+    result = run_generator(short, tmp_path)
     assert result.returncode == 1
     assert result.stderr.strip() == f"{short}: mp.l: 0.15 um is below 0.3 um, the shortest finger this generator draws"
     assert not tcl.exists()
