@@ -9,12 +9,23 @@ MODEL_CARD = Path("sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_l
 EPSILON_0 = 8.8541878128e-12
 BIN_BOUNDS = ("lmin", "lmax", "wmin", "wmax")
 GATE_PARAMETERS = ("toxe", "epsrox", "dlc", "dwc", "cgso", "cgdo", "cf")
+POSITIVE = ("toxe", "epsrox")
+NOT_NEGATIVE = ("cgso", "cgdo", "cf")
+# BSIM4 geometry terms at the values that leave them out
+UNUSED_GEOMETRY = {
+    "xl": 0, "xw": 0, "llc": 0, "lwc": 0, "lwlc": 0, "wlc": 0, "wwc": 0, "wwlc": 0,
+    "lcf": 0, "wcf": 0, "pcf": 0, "lmlt": 1, "wmlt": 1,
+}
 
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|\S+)")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 PLAIN = re.compile(NUMBER)
-# toxe and vth0 carry a mismatch term that is zero outside Monte Carlo runs
-NOMINAL = re.compile(rf"\{{\s*({NUMBER})\s*(?:\+\s*MC_MM_SWITCH\s*\*.*)?\}}", re.DOTALL)
+BRACED = re.compile(rf"\{{\s*({NUMBER})\s*\}}")
+# toxe, vth0, voff and nfactor carry the kit's mismatch term, which is zero outside Monte Carlo runs
+MISMATCH = re.compile(
+    rf"\{{(?P<nominal>{NUMBER})\+MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)\*"
+    rf"\((?:(?P<scale>{NUMBER})\*\()?[A-Za-z]\w*__(?P<key>[A-Za-z]\w*?)_slope\d*/sqrt\(l\*w\*mult\)(?(scale)\))\)\}}"
+)
 
 
 class HandcalcError(Exception):
@@ -31,14 +42,30 @@ class Bin:
         if key not in self.parameters:
             raise HandcalcError(f"{self.source}: {self.name}: missing parameter {key}")
         text = self.parameters[key]
-        nominal = NOMINAL.fullmatch(text)
-        number = nominal.group(1) if nominal else text
-        if not PLAIN.fullmatch(number):
-            raise HandcalcError(f"{self.source}: {self.name}: {key} = {text} is not a number")
+        number = nominal(text, key)
+        if number is None:
+            raise HandcalcError(
+                f"{self.source}: {self.name}: {key} = {text} is not a number, nor a number with its own mismatch term"
+            )
         value = float(number)
         if not math.isfinite(value):
             raise HandcalcError(f"{self.source}: {self.name}: {key} = {text} is not finite")
         return value
+
+
+def nominal(text, key):
+    if PLAIN.fullmatch(text):
+        return text
+    braced = BRACED.fullmatch(text)
+    if braced:
+        return braced.group(1)
+    term = MISMATCH.fullmatch(text)
+    if not term or term.group("key").lower() != key:
+        return None
+    scale = term.group("scale")
+    if scale is not None and float(scale) != float(term.group("nominal")):
+        return None
+    return term.group("nominal")
 
 
 @dataclass(frozen=True)
@@ -49,6 +76,7 @@ class GateCapacitance:
     leff: float
     intrinsic: float
     overlap: float
+    drain_overlap: float
 
     @property
     def total(self):
@@ -126,15 +154,45 @@ def find_bin(path, w, l):
     return fits[0]
 
 
+def gate_parameters(card):
+    """Return GATE_PARAMETERS of a bin as floats, refusing signs and geometry terms that the calculation cannot take."""
+    found = [
+        f"{key} = {card.parameters[key]}"
+        for key, neutral in UNUSED_GEOMETRY.items()
+        if key in card.parameters and card.value(key) != neutral
+    ]
+    if found:
+        zero = ", ".join(key for key, neutral in UNUSED_GEOMETRY.items() if neutral == 0)
+        one = ", ".join(key for key, neutral in UNUSED_GEOMETRY.items() if neutral == 1)
+        raise HandcalcError(
+            f"{card.source}: {card.name}: {', '.join(found)} not handled, "
+            f"the hand calculation takes {zero} as 0 and {one} as 1"
+        )
+
+    values = {key: card.value(key) for key in GATE_PARAMETERS}
+    for key in POSITIVE:
+        if values[key] <= 0:
+            raise HandcalcError(f"{card.source}: {card.name}: {key} = {card.parameters[key]} is not positive")
+    for key in NOT_NEGATIVE:
+        if values[key] < 0:
+            raise HandcalcError(f"{card.source}: {card.name}: {key} = {card.parameters[key]} is negative")
+    return values
+
+
 def gate_capacitance(w, l, fingers, path=None):
-    """Gate capacitance in F of an nfet_01v8_lvt array in saturation, W and L of one finger in um."""
+    """Gate capacitance in F of an nfet_01v8_lvt array in saturation, W and L of one finger in um.
+
+    The figures hold for the tt corner only, because the card read is the kit's tt card. The
+    continuous models that ngspice runs scale cgso and cgdo by the corner's oxide ratio.
+    """
     if path is None:
         path = model_card()
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise HandcalcError(f"fingers must be a positive integer, got {fingers!r}")
 
     card = find_bin(path, w, l)
-    toxe, epsrox, dlc, dwc, cgso, cgdo, cf = (card.value(key) for key in GATE_PARAMETERS)
+    parameters = gate_parameters(card)
+    toxe, epsrox, dlc, dwc, cgso, cgdo, cf = (parameters[key] for key in GATE_PARAMETERS)
 
     cox = epsrox * EPSILON_0 / toxe
     leff = metres(l) - 2 * dlc
@@ -144,4 +202,5 @@ def gate_capacitance(w, l, fingers, path=None):
 
     intrinsic = fingers * (2 / 3) * cox * weff * leff
     overlap = fingers * (cgso + cgdo + 2 * cf) * weff
-    return GateCapacitance(card.name, cox, weff, leff, intrinsic, overlap)
+    drain_overlap = fingers * (cgdo + cf) * weff
+    return GateCapacitance(card.name, cox, weff, leff, intrinsic, overlap, drain_overlap)
