@@ -35,6 +35,14 @@ CONTACT_KEEPOUT = 0.3
 # below this length the kit's generator staggers the gate contacts and widens the pitch
 SHORTEST_L = 0.3
 
+# sky130::via1_draw paints a box of 0.26 um and up, and adds 0.05 um of metal 2 above and below it and of metal 1
+# at its sides, which gives the cut its 0.085 um enclosure
+VIA1_BOX = 0.26
+
+# A lower box is skipped by sky130::via1_draw with only a message, which holds no "error". The straps of a narrower
+# finger are then left open, and only lvs finds it.
+NARROWEST_W = round(2 * (STRAP_MARGIN + STRAP_SPLIT + 2 * VIA_MARGIN + VIA1_BOX), 2)
+
 # sheet resistance of metal 1 and metal 2 in the kit, ohm per square
 SHEET_MET = 0.125
 
@@ -53,26 +61,46 @@ class Box:
         return f"box {self.x0:.3f}um {self.y0:.3f}um {self.x1:.3f}um {self.y1:.3f}um"
 
 
+class SizeError(ValueError):
+    def __init__(self, key, reason):
+        super().__init__(reason)
+        self.key = key
+
+
+def least_score(scored):
+    """Rows of the least score among (score, rows) pairs, the fewer rows on a tie."""
+    scored = list(scored)
+    if not scored:
+        raise ValueError("no row count to pick from")
+    for score, rows in scored:
+        if not math.isfinite(score):
+            raise ValueError(f"score {score} of {rows} rows is not a finite number")
+    return min(scored)[1]
+
+
 def row_count(fingers, w, l):
     # the divisor of the finger count that makes the array nearest to square
     pitch = l + FINGER_SPACE
     row_pitch = w + ROW_EXTRA + ROW_GAP
-    best = None
+    scored = []
     for rows in range(1, fingers + 1):
         if fingers % rows:
             continue
         width = fingers // rows * pitch + 2 * (BUS_GAP + BUS_WIDTH)
         height = rows * row_pitch
-        score = abs(math.log(width / height))
-        if best is None or score < best[0]:
-            best = (score, rows)
-    return best[1]
+        scored.append((abs(math.log(width / height)), rows))
+    return least_score(scored)
 
 
 class Pass:
     def __init__(self, w, l, fingers, device="nfet_01v8_lvt"):
+        for key, value in (("l", l), ("w", w)):
+            if not math.isfinite(value):
+                raise SizeError(key, f"must be a finite number, got {value}")
         if l < SHORTEST_L:
-            raise ValueError(f"{l} um is below {SHORTEST_L} um, the shortest finger this generator draws")
+            raise SizeError("l", f"{l} um is below {SHORTEST_L} um, the shortest finger this generator draws")
+        if w < NARROWEST_W:
+            raise SizeError("w", f"{w} um is below {NARROWEST_W} um, the narrowest finger whose straps and vias fit")
         self.w, self.l, self.fingers, self.device = w, l, fingers, device
         self.rows = row_count(fingers, w, l)
         self.per_row = fingers // self.rows
@@ -212,6 +240,7 @@ def main(argv=None):
     parser.add_argument("design", nargs="?", default="designs/cpldo.toml")
     parser.add_argument("--tcl", default="build/layout/cpldo_pass.tcl")
     parser.add_argument("--gds", default="build/gds/cpldo_pass.gds")
+    parser.add_argument("--drop-mv", action="store_true", help="print the hand strap drop at 10 mA in mV and write nothing")
     args = parser.parse_args(argv)
     try:
         design = load(args.design)
@@ -222,9 +251,13 @@ def main(argv=None):
     mp = design.mp
     try:
         layout = Pass(mp.w, mp.l, mp.fingers, mp.device)
-    except ValueError as error:
-        print(f"{args.design}: mp.l: {error}", file=sys.stderr)
+    except SizeError as error:
+        print(f"{args.design}: mp.{error.key}: {error}", file=sys.stderr)
         return 1
+    if args.drop_mv:
+        print(f"{layout.strap_drop_mv():.4f}")
+        return 0
+
     lines = layout.lines()
     lines += ["select top cell", f"gds write {args.gds}", "quit -noprompt"]
     tcl = Path(args.tcl)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ocaps.design import load
+
 ROOT = Path(__file__).resolve().parent.parent
 
 spec = importlib.util.spec_from_file_location("pass_layout", ROOT / "layout" / "pass.py")
@@ -107,15 +109,51 @@ def test_every_port_labelled_on_metal(real):
         assert painted, f"{name} label is not on painted {layer}"
 
 
+def test_design_point_arrangement(real):
+    layout, _ = real
+    assert (layout.rows, layout.per_row) == (4, 50)
+
+
 def test_half_array_keeps_rows_even():
     layout = pass_layout.Pass(10.0, 0.5, 100)
-    assert layout.rows * layout.per_row == 100
+    assert (layout.rows, layout.per_row) == (4, 25)
+
+
+@pytest.mark.parametrize("scored, rows", [
+    ([(0.3, 2), (0.3, 4)], 2),
+    ([(0.3, 4), (0.3, 2)], 2),
+    ([(0.1, 2), (0.6, 4)], 2),
+    ([(0.6, 4), (0.1, 2)], 2),
+    ([(0.6, 2), (0.1, 4)], 4),
+    ([(0.1, 4), (0.6, 2)], 4),
+])
+def test_least_score_picks_rows(scored, rows):
+    assert pass_layout.least_score(scored) == rows
+
+
+@pytest.mark.parametrize("scored", [[], [(0.1, 2), (float("nan"), 4)]])
+def test_least_score_refuses_bad_scores(scored):
+    with pytest.raises(ValueError):
+        pass_layout.least_score(scored)
 
 
 def test_strap_drop_hand_figure(real):
     layout, _ = real
-    # 10 mA over the VOUT bus and straps of metal 2, fed from the middle
-    assert 0.5 < layout.strap_drop_mv() < 5.0
+    assert layout.strap_drop_mv() == pytest.approx(1.78, rel=0.1)
+
+
+def design_copy(path, **mp):
+    """The design point with the given keys of [mp] changed."""
+    lines = (ROOT / "designs" / "cpldo.toml").read_text().splitlines()
+    section = None
+    for i, line in enumerate(lines):
+        if line.startswith("["):
+            section = line.strip()
+        key = line.split("=")[0].strip()
+        if section == "[mp]" and key in mp:
+            lines[i] = f"{key} = {mp[key]}"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def run_generator(design, folder):
@@ -143,12 +181,64 @@ def test_shortest_drawn_length():
 
 
 def test_cli_rejects_short_finger(tmp_path):
-    short = tmp_path / "short.toml"
-    text = (ROOT / "designs" / "cpldo.toml").read_text()
-    short.write_text(text.replace('w = 10.0\nl = 0.5\nfingers = 200', 'w = 10.0\nl = 0.15\nfingers = 200'))
-    assert "l = 0.15" in short.read_text()
+    short = design_copy(tmp_path / "short.toml", l=0.15)
+    assert load(short).mp.l == 0.15
     tcl = tmp_path / "pass.tcl"
     result = run_generator(short, tmp_path)
     assert result.returncode == 1
     assert result.stderr.strip() == f"{short}: mp.l: 0.15 um is below 0.3 um, the shortest finger this generator draws"
     assert not tcl.exists()
+
+
+def test_narrowest_drawn_width():
+    layout = pass_layout.Pass(2.22, 0.5, 200)
+    assert (layout.rows, layout.per_row) == (8, 25)
+    assert layout.strap_drop_mv() == pytest.approx(2.84, rel=0.1)
+    for w in (2.21, 2.219):
+        with pytest.raises(ValueError, match=re.escape(f"{w} um is below 2.22 um")):
+            pass_layout.Pass(w, 0.5, 200)
+
+
+def test_via_boxes_fit_at_narrowest_width():
+    cmds = commands(pass_layout.Pass(2.22, 0.5, 200).lines())
+    vias = [b for b, c in cmds if c == "sky130::via1_draw"]
+    assert len(vias) == 8 * 26 + 4
+    for x0, y0, x1, y1 in vias:
+        assert round(x1 - x0, 3) >= 0.26 and round(y1 - y0, 3) >= 0.26
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_garbled_size_refused(key):
+    sizes = {"w": 10.0, "l": 0.5, "fingers": 200}
+    sizes[key] = float("nan")
+    with pytest.raises(ValueError, match="finite"):
+        pass_layout.Pass(**sizes)
+
+
+def test_cli_narrowest_finger(tmp_path):
+    wide = design_copy(tmp_path / "wide.toml", w=2.22)
+    assert load(wide).mp.w == 2.22
+    result = run_generator(wide, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "8 rows of 25 fingers" in result.stdout
+
+    narrow = design_copy(tmp_path / "narrow.toml", w=2.21)
+    assert load(narrow).mp.w == 2.21
+    tcl = tmp_path / "narrow" / "pass.tcl"
+    result = run_generator(narrow, tcl.parent)
+    assert result.returncode == 1
+    assert result.stderr.strip() == (
+        f"{narrow}: mp.w: 2.21 um is below 2.22 um, the narrowest finger whose straps and vias fit"
+    )
+    assert not tcl.exists()
+
+
+def test_cli_prints_drop_only(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "pass.py"), str(ROOT / "designs" / "cpldo.toml"),
+         "--tcl", str(tmp_path / "pass.tcl"), "--drop-mv"],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(1.78, rel=0.1)
+    assert not (tmp_path / "pass.tcl").exists()
