@@ -29,11 +29,23 @@ def compare_pass(arguments):
         # a report left from an earlier run must not stand in for this one
         out.unlink(missing_ok=True)
 
+        compare.check_fresh((arguments.schematic, arguments.extracted), arguments.design)
         corners = compare.read_corners(arguments.limits)
         schematic = compare.read_values(arguments.schematic, arguments.row, "schematic")
         extracted = compare.read_values(arguments.extracted, arguments.row, "layout")
         result = compare.compare(schematic, extracted, corners, arguments.limit_mv)
-        text = compare.table(result)
+
+        if arguments.hand_drop_mv is None:
+            raise compare.CompareError("no hand strap drop given (--hand-drop-mv)")
+        drops = compare.source_drop(
+            compare.read_values(arguments.schematic, arguments.row_1ma, "schematic"),
+            compare.read_values(arguments.extracted, arguments.row_1ma, "layout"),
+            schematic,
+            extracted,
+            corners,
+            arguments.hand_drop_mv,
+        )
+        text = compare.table(result) + "\n" + compare.drop_table(drops)
 
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text, encoding="utf-8")
@@ -41,7 +53,7 @@ def compare_pass(arguments):
         raise compare.CompareError(f"{out}: cannot be written ({error.strerror})") from None
 
     print(text, end="")
-    return 0 if result.passed else 1
+    return 0 if result.passed and drops.passed else 1
 
 
 def parser():
@@ -63,6 +75,9 @@ def parser():
     command.add_argument("--schematic", type=Path, default=DEFAULT_SCHEMATIC_VALUES, metavar="PATH")
     command.add_argument("--extracted", type=Path, default=DEFAULT_EXTRACTED_VALUES, metavar="PATH")
     command.add_argument("--row", default="pass_vgs_10ma")
+    command.add_argument("--row-1ma", default="pass_vgs_1ma")
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, metavar="PATH")
+    command.add_argument("--hand-drop-mv", type=float, metavar="MV")
     command.add_argument("--limits", type=Path, default=DEFAULT_LIMITS, metavar="PATH")
     command.add_argument("--limit-mv", type=float, default=10.0, metavar="MV")
     command.add_argument("--out", type=Path, default=DEFAULT_COMPARISON, metavar="PATH")

@@ -8,6 +8,14 @@ from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "layout")
+
+# A resistive drop scales with the current, so the extracted-minus-schematic
+# VGS at 1 mA must be a tenth of that at 10 mA. The hand figure counts the
+# metal 2 straps and bus only, so it lies below the extracted drop, and
+# contacts, local interconnect and via 1 are taken to add at most 1.5 times it.
+RATIO_1MA = (Decimal("0.08"), Decimal("0.12"))
+HAND_SHARE = (Decimal("0.4"), Decimal("1.0"))
+
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
@@ -29,6 +37,26 @@ class Comparison:
     corners: list
     worst: Corner
     limit_mv: float
+
+    @property
+    def passed(self):
+        return all(corner.passed for corner in self.corners)
+
+
+@dataclass(frozen=True)
+class Drop:
+    name: str
+    at_1ma_mv: float
+    at_10ma_mv: float
+    ratio: float | None
+    share: float | None
+    passed: bool
+
+
+@dataclass(frozen=True)
+class Drops:
+    corners: list
+    hand_mv: float
 
     @property
     def passed(self):
@@ -136,6 +164,56 @@ def compare(schematic, extracted, corners, limit_mv):
     return Comparison(results, worst, limit_mv)
 
 
+def source_drop(schematic_1ma, extracted_1ma, schematic_10ma, extracted_10ma, corners, hand_mv):
+    """Check the extracted source drop of MP against its hand figure at every corner."""
+    if not corners:
+        raise CompareError("no corners to compare")
+    if isinstance(hand_mv, bool) or not isinstance(hand_mv, (int, float)) or not 0 < hand_mv < math.inf:
+        raise CompareError(f"hand strap drop must be a finite number of mV above 0, got {hand_mv!r}")
+
+    results = []
+    for corner in corners:
+        at_1ma = _difference_mv(schematic_1ma, extracted_1ma, corner, "1 mA")
+        at_10ma = _difference_mv(schematic_10ma, extracted_10ma, corner, "10 mA")
+
+        # no extracted drop at 10 mA leaves nothing to scale, which fails the corner
+        if at_10ma <= 0:
+            results.append(Drop(corner, float(at_1ma), float(at_10ma), None, None, False))
+            continue
+        ratio = at_1ma / at_10ma
+        share = Decimal(str(hand_mv)) / at_10ma
+        passed = RATIO_1MA[0] <= ratio <= RATIO_1MA[1] and HAND_SHARE[0] <= share <= HAND_SHARE[1]
+        results.append(Drop(corner, float(at_1ma), float(at_10ma), float(ratio), float(share), passed))
+    return Drops(results, hand_mv)
+
+
+def _difference_mv(schematic, extracted, corner, load):
+    for kind, values in (("schematic", schematic), ("extracted", extracted)):
+        if corner not in values:
+            raise CompareError(f"corner {corner} missing from the {kind} values at {load}")
+        value = values[corner]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CompareError(f"corner {corner}: {kind} value {value!r} at {load} is not a finite number")
+    return (Decimal(str(extracted[corner])) - Decimal(str(schematic[corner]))) * 1000
+
+
+def check_fresh(values, design):
+    """Refuse figures written before the design point last changed."""
+    design_time = _modified(design, "design point")
+    for path in values:
+        if _modified(path, "values file") < design_time:
+            raise CompareError(f"{path}: older than {design}, so it holds figures of an earlier design point")
+
+
+def _modified(path, what):
+    try:
+        return Path(path).stat().st_mtime_ns
+    except FileNotFoundError:
+        raise CompareError(f"{path}: {what} not found") from None
+    except OSError as error:
+        raise CompareError(f"{path}: cannot be read ({error.strerror})") from None
+
+
 def table(comparison):
     lines = [
         "| Corner | Schematic (V) | Extracted (V) | Difference (mV) |",
@@ -155,4 +233,23 @@ def table(comparison):
     lines.append("")
     limit = f"limit {comparison.limit_mv:g} mV"
     lines.append(f"Worst corner {worst.name} at {worst.difference_mv:+.3f} mV, {limit}: {verdict}")
+    return "\n".join(lines) + "\n"
+
+
+def drop_table(drops):
+    lines = [
+        "| Corner | Extracted less schematic at 1 mA (mV) | At 10 mA (mV) | Ratio | Hand drop over the 10 mA figure |",
+        "|---|---:|---:|---:|---:|",
+    ]
+    for corner in drops.corners:
+        ratio = "-" if corner.ratio is None else f"{corner.ratio:.3f}"
+        share = "-" if corner.share is None else f"{corner.share:.3f}"
+        lines.append(f"| {corner.name} | {corner.at_1ma_mv:+.3f} | {corner.at_10ma_mv:+.3f} | {ratio} | {share} |")
+
+    verdict = "PASS" if drops.passed else "FAIL"
+    lines.append("")
+    lines.append(
+        f"Source drop, ratio within {RATIO_1MA[0]} to {RATIO_1MA[1]}, hand figure {drops.hand_mv:.3f} mV "
+        f"within {HAND_SHARE[0]} to {HAND_SHARE[1]} of the 10 mA figure: {verdict}"
+    )
     return "\n".join(lines) + "\n"

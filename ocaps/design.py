@@ -50,8 +50,7 @@ class DesignError(Exception):
         super().__init__(f"{path}: {key}: {reason}" if key else f"{path}: {reason}")
 
 
-# Integer fields must be positive integers and float fields positive finite
-# numbers, so the dataclasses below are also the schema of the file.
+# schema of the design file
 
 
 @dataclass(frozen=True)

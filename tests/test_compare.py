@@ -1,3 +1,6 @@
+import math
+import os
+
 import pytest
 
 from conftest import CASES, ROOT
@@ -9,11 +12,21 @@ SCHEMATIC = {"tt": 0.630706, "ss_cold": 0.686935, "ff_hot": 0.567578}
 LIMITS = '[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_cold"\n\n[[corner]]\nname = "ff_hot"\n'
 
 
-def values_csv(path, values, netlist, row="pass_vgs_10ma", unit="V"):
+SCHEMATIC_1MA = {"tt": 0.500405, "ss_cold": 0.573469, "ff_hot": 0.411017}
+HAND_MV = 1.7813
+
+
+def values_csv(path, values, netlist, row="pass_vgs_10ma", unit="V", values_1ma=None):
     lines = ["row,where,value,unit,netlist"]
     lines += [f"{row},{corner},{value},{unit},{netlist}" for corner, value in values.items()]
+    if values_1ma:
+        lines += [f"pass_vgs_1ma,{corner},{value},{unit},{netlist}" for corner, value in values_1ma.items()]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def above(values, millivolts):
+    return {corner: float(f"{value + millivolts[corner] / 1000:.8f}") for corner, value in values.items()}
 
 
 def shifted(millivolts):
@@ -145,55 +158,254 @@ def test_table():
 def inputs(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
-    schematic = values_csv(tmp_path / "schematic.csv", SCHEMATIC, "schematic")
+    design = tmp_path / "cpldo.toml"
+    design.write_text("kit = \"sky130\"\n")
+    schematic = values_csv(tmp_path / "schematic.csv", SCHEMATIC, "schematic", values_1ma=SCHEMATIC_1MA)
 
-    def run(millivolts, capsys, extracted=None):
+    def run(millivolts, capsys, extracted=None, drop_1ma=None, options=("--hand-drop-mv", str(HAND_MV))):
         if extracted is None:
-            extracted = values_csv(tmp_path / "extracted.csv", shifted(millivolts), "layout")
+            drop_1ma = drop_1ma or {corner: value / 10 for corner, value in millivolts.items()}
+            extracted = values_csv(
+                tmp_path / "extracted.csv", shifted(millivolts), "layout", values_1ma=above(SCHEMATIC_1MA, drop_1ma)
+            )
         out = tmp_path / "report" / "compare.md"
         arguments = ["compare-pass", "--schematic", str(schematic), "--extracted", str(extracted)]
-        status = cli.main([*arguments, "--limits", str(limits), "--out", str(out)])
+        arguments += ["--design", str(design), "--limits", str(limits), "--out", str(out), *options]
+        status = cli.main(arguments)
         captured = capsys.readouterr()
         return status, captured.out, captured.err, out
 
+    run.design = design
+    run.schematic = schematic
     return run
 
 
 def test_command_passes(inputs, capsys):
-    status, out, err, report = inputs({"tt": 3.0, "ss_cold": -4.0, "ff_hot": 9.99}, capsys)
+    status, out, err, report = inputs({"tt": 3.0, "ss_cold": 4.0, "ff_hot": 2.5}, capsys)
 
     assert status == 0
     assert err == ""
     assert report.read_text() == out
-    assert out.splitlines()[-1] == "Worst corner ff_hot at +9.990 mV, limit 10 mV: PASS"
+    assert "Worst corner ss_cold at +4.000 mV, limit 10 mV: PASS" in out.splitlines()
+    assert out.splitlines()[-1].endswith("hand figure 1.781 mV within 0.4 to 1.0 of the 10 mA figure: PASS")
 
 
 def test_command_fails(inputs, capsys):
-    status, out, err, report = inputs({"tt": 3.0, "ss_cold": -10.01, "ff_hot": 9.99}, capsys)
+    status, out, err, report = inputs({"tt": 3.0, "ss_cold": 10.01, "ff_hot": 2.5}, capsys)
 
     assert status == 1
     assert report.read_text() == out
-    assert out.splitlines()[-1] == "Worst corner ss_cold at -10.010 mV, limit 10 mV: FAIL"
+    assert "Worst corner ss_cold at +10.010 mV, limit 10 mV: FAIL" in out.splitlines()
+
+
+def test_command_fails_on_the_drop_alone(inputs, capsys):
+    status, out, _, _ = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys, drop_1ma={"tt": 0.3, "ss_cold": 0.3, "ff_hot": 1.0})
+
+    assert status == 1
+    assert "Worst corner tt at +3.000 mV, limit 10 mV: PASS" in out.splitlines()
+    assert "| ff_hot | +1.000 | +3.000 | 0.333 | 0.594 |" in out.splitlines()
+    assert out.splitlines()[-1].endswith(": FAIL")
+
+
+def test_command_needs_the_hand_drop(inputs, capsys):
+    status, out, err, report = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys, options=())
+
+    assert status == 1
+    assert out == ""
+    assert err == "no hand strap drop given (--hand-drop-mv)\n"
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("value", ["-1", "0", "nan", "inf"])
+def test_command_bad_hand_drop(inputs, capsys, value):
+    status, _, err, _ = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys, options=("--hand-drop-mv", value))
+
+    assert status == 1
+    assert err.startswith("hand strap drop must be a finite number of mV above 0")
+
+
+@pytest.mark.parametrize("value", ["-0.1", "nan", "inf"])
+def test_command_bad_limit(inputs, capsys, value):
+    options = ("--hand-drop-mv", str(HAND_MV), "--limit-mv", value)
+    status, out, err, _ = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys, options=options)
+
+    assert status == 1
+    assert out == ""
+    assert err.startswith("limit must be a finite number of mV, at least 0")
+
+
+@pytest.mark.parametrize("value", ["ten", ""])
+def test_command_limit_not_a_number(inputs, capsys, value):
+    with pytest.raises(SystemExit) as raised:
+        inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys, options=("--limit-mv", value))
+    assert raised.value.code == 2
+    assert "--limit-mv: invalid float value" in capsys.readouterr().err
+
+
+def test_command_refuses_stale_figures(inputs, capsys):
+    status, _, _, report = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys)
+    assert status == 0 and report.exists()
+
+    # the design point changes after the extracted figures were written
+    extracted = inputs.schematic.with_name("extracted.csv")
+    later = extracted.stat().st_mtime_ns + 1
+    os.utime(inputs.design, ns=(later, later))
+    os.utime(inputs.schematic, ns=(later + 1, later + 1))
+    status, out, err, report = inputs(None, capsys, extracted=extracted)
+
+    assert status == 1
+    assert out == ""
+    assert err == f"{extracted}: older than {inputs.design}, so it holds figures of an earlier design point\n"
+    assert not report.exists()
 
 
 def test_command_missing_input_removes_old_report(inputs, capsys, tmp_path):
-    status, _, _, report = inputs({"tt": 1.0, "ss_cold": 1.0, "ff_hot": 1.0}, capsys)
+    status, _, _, report = inputs({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 3.0}, capsys)
     assert status == 0 and report.exists()
 
     missing = tmp_path / "absent.csv"
     status, out, err, report = inputs(None, capsys, extracted=missing)
     assert status == 1
     assert out == ""
-    assert err == f"{missing}: file not found\n"
+    assert err == f"{missing}: values file not found\n"
     assert not report.exists()
 
 
 def test_command_missing_corner(inputs, capsys, tmp_path):
     partial = {"tt": 0.633858, "ss_cold": 0.690105}
-    extracted = values_csv(tmp_path / "partial.csv", partial, "layout")
+    extracted = values_csv(tmp_path / "partial.csv", partial, "layout", values_1ma=SCHEMATIC_1MA)
     status, out, err, report = inputs(None, capsys, extracted=extracted)
 
     assert status == 1
     assert out == ""
     assert err == "corner ff_hot missing from the extracted values\n"
     assert not report.exists()
+
+
+def drop(at_10ma, at_1ma, hand_mv=HAND_MV, corners=CORNERS):
+    extracted_10ma = shifted(dict.fromkeys(CORNERS, at_10ma))
+    extracted_1ma = above(SCHEMATIC_1MA, dict.fromkeys(CORNERS, at_1ma))
+    return compare.source_drop(SCHEMATIC_1MA, extracted_1ma, SCHEMATIC, extracted_10ma, corners, hand_mv)
+
+
+@pytest.mark.parametrize(
+    "at_1ma, passed",
+    [(0.24, True), (0.36, True), (0.2399, False), (0.3601, False), (3.0, False), (-0.3, False)],
+)
+def test_drop_ratio_limits(at_1ma, passed):
+    result = drop(3.0, at_1ma)
+
+    assert result.passed is passed
+    assert result.corners[0].ratio == pytest.approx(at_1ma / 3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "hand_mv, passed",
+    [(1.2, True), (3.0, True), (1.1999, False), (3.0001, False), (6.0, False), (0.6, False)],
+)
+def test_drop_hand_share_limits(hand_mv, passed):
+    result = drop(3.0, 0.3, hand_mv=hand_mv)
+
+    assert result.passed is passed
+    assert result.corners[0].share == pytest.approx(hand_mv / 3.0, rel=1e-9)
+
+
+def test_drop_fails_one_corner_in_either_order():
+    extracted_10ma = shifted({"tt": 3.0, "ss_cold": 3.0, "ff_hot": 6.5})
+    extracted_1ma = above(SCHEMATIC_1MA, {"tt": 0.3, "ss_cold": 0.3, "ff_hot": 0.65})
+    for order in (CORNERS, CORNERS[::-1]):
+        result = compare.source_drop(SCHEMATIC_1MA, extracted_1ma, SCHEMATIC, extracted_10ma, order, HAND_MV)
+        verdicts = {corner.name: corner.passed for corner in result.corners}
+        assert verdicts == {"tt": True, "ss_cold": True, "ff_hot": False}
+        assert not result.passed
+
+
+@pytest.mark.parametrize("at_10ma", [0.0, -3.0])
+def test_drop_without_extracted_drop_fails(at_10ma):
+    result = drop(at_10ma, 0.0)
+
+    assert not result.passed
+    assert result.corners[0].ratio is None
+    assert "| tt | +0.000 | " in compare.drop_table(result)
+
+
+def test_drop_table():
+    extracted_10ma = shifted({"tt": 3.152, "ss_cold": 3.170, "ff_hot": 3.139})
+    extracted_1ma = above(SCHEMATIC_1MA, {"tt": 0.314, "ss_cold": 0.321, "ff_hot": 0.317})
+    result = compare.source_drop(SCHEMATIC_1MA, extracted_1ma, SCHEMATIC, extracted_10ma, CORNERS, HAND_MV)
+
+    assert compare.drop_table(result).splitlines() == [
+        "| Corner | Extracted less schematic at 1 mA (mV) | At 10 mA (mV) | Ratio | Hand drop over the 10 mA figure |",
+        "|---|---:|---:|---:|---:|",
+        "| tt | +0.314 | +3.152 | 0.100 | 0.565 |",
+        "| ss_cold | +0.321 | +3.170 | 0.101 | 0.562 |",
+        "| ff_hot | +0.317 | +3.139 | 0.101 | 0.567 |",
+        "",
+        "Source drop, ratio within 0.08 to 0.12, hand figure 1.781 mV within 0.4 to 1.0 of the 10 mA figure: PASS",
+    ]
+
+
+@pytest.mark.parametrize("load", ["1 mA", "10 mA"])
+def test_drop_missing_corner(load):
+    extracted_10ma = shifted(dict.fromkeys(CORNERS, 3.0))
+    extracted_1ma = above(SCHEMATIC_1MA, dict.fromkeys(CORNERS, 0.3))
+    (extracted_1ma if load == "1 mA" else extracted_10ma).pop("ff_hot")
+
+    with pytest.raises(CompareError, match=f"corner ff_hot missing from the extracted values at {load}"):
+        compare.source_drop(SCHEMATIC_1MA, extracted_1ma, SCHEMATIC, extracted_10ma, CORNERS, HAND_MV)
+
+
+@pytest.mark.parametrize("hand_mv", [0, -1.0, math.nan, math.inf, None, True])
+def test_drop_bad_hand_figure(hand_mv):
+    with pytest.raises(CompareError, match="hand strap drop must be a finite number of mV above 0"):
+        drop(3.0, 0.3, hand_mv=hand_mv)
+
+
+def test_fresh_figures(tmp_path):
+    design = tmp_path / "cpldo.toml"
+    values = tmp_path / "values.csv"
+    design.write_text("")
+    values.write_text("")
+    os.utime(design, ns=(1_000_000_000, 1_000_000_000))
+
+    os.utime(values, ns=(1_000_000_000, 1_000_000_000))
+    compare.check_fresh([values], design)
+
+    os.utime(values, ns=(999_999_999, 999_999_999))
+    with pytest.raises(CompareError, match=f"{values}: older than {design}"):
+        compare.check_fresh([values], design)
+
+
+@pytest.mark.parametrize("absent", ["design", "values"])
+def test_fresh_missing_file(tmp_path, absent):
+    paths = {"design": tmp_path / "cpldo.toml", "values": tmp_path / "values.csv"}
+    for name, path in paths.items():
+        if name != absent:
+            path.write_text("")
+
+    with pytest.raises(CompareError, match=f"{paths[absent]}: .* not found"):
+        compare.check_fresh([paths["values"]], paths["design"])
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        ('[[corner]]\nname = "tt"\n[[corner]\n', "invalid TOML"),
+        ('kind = "analog"\n', "no \\[\\[corner\\]\\] entries"),
+        ("corner = []\n", "no \\[\\[corner\\]\\] entries"),
+        ('[[corner]]\nprocess = "tt"\n', "a \\[\\[corner\\]\\] entry has no name"),
+        ('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_cold"\n\n[[corner]]\nname = "tt"\n', "corner tt given twice"),
+    ],
+)
+def test_bad_limits_file(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+
+    with pytest.raises(CompareError, match=reason) as raised:
+        compare.read_corners(path)
+    assert str(raised.value).startswith(str(path))
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(CompareError, match=f"{tmp_path / 'limits.toml'}: file not found"):
+        compare.read_corners(tmp_path / "limits.toml")

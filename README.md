@@ -11,9 +11,9 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | `make signoff` | builds every netlist and layout from source, runs `signoff run signoff/cpldo.toml`, then the project's own comparison of extracted and schematic figures |
 | `make test` | runs the tests |
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending. Both exit 0, so CI passes on either, while `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. `make signoff` prints the verdict line again as its last line, after the comparison, and CI ends with it, after the pending list. No release is cut while the verdict is OPEN.
 
-Smaller targets are `make netlist`, `make layout`, `make build` and `make compare`.
+Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) and `make cost` (the cost of a transient time step, with and without KLU).
 
 ## Tools
 
@@ -26,7 +26,7 @@ Smaller targets are `make netlist`, `make layout`, `make build` and `make compar
 | Python 3.11 | the `ocaps` package, with numpy, scipy, optuna, jinja2, spicelib and matplotlib from PyPI |
 | GNU make | the commands above |
 
-The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `make` installs the Python packages into `.venv`.
+The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `make` installs the Python packages into `.venv`, at the versions in constraints.txt, which `make constraints` writes from a tested `.venv`. Creating `.venv` needs ensurepip, which Debian ships in python3.11-venv, and CI installs that package when it is missing.
 
 ## Layout of the repository
 
@@ -39,7 +39,7 @@ The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `ma
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | `cpldo.toml`, the locked limits `cpldo.limits.toml` and the pending list |
 | `doc/` | cell notes, flow costs and the design review table |
-| `tests/` | pytest tests, `tests/cases` for own inputs, `tests/fixtures` for files from elsewhere |
+| `tests/` | pytest tests, `tests/cases` for own inputs. `tests/fixtures` will hold files from elsewhere and is made with the first of them, so it does not exist yet |
 
 ## Cells
 

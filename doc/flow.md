@@ -8,10 +8,26 @@
 | layout | `layout/pass.py`, then `magic -dnull -noconsole` on the Tcl | build/layout/cpldo_pass.tcl, build/gds/cpldo_pass.gds |
 | sign-off | `signoff run signoff/cpldo.toml` | build/signoff/cpldo/report.json, spec/values.csv |
 | comparison | `signoff sim signoff/cpldo.toml pass --schematic`, then `ocaps compare-pass` | build/pass/compare.md |
+| cost | `make cost`, the transient of benches/pass_tran.sp with KLU and again with the default solver | build/cost/run.log, build/cost/sparse.out |
+
+`make signoff` ends by printing the last line of the signoff run again, after the comparison, so the verdict is the last thing it shows. `SIGNOFF PASS` is the only verdict that signs off. `SIGNOFF OPEN` exits 0, because every item that failed is on signoff/pending, so CI passes on it too and prints the pending list, then the verdict once more.
+
+The Python packages are installed with the versions in constraints.txt, which `make constraints` writes from the tested `.venv`.
+
+## Simulator
+
+Every simulation uses ngspice's KLU solver, set for all of them by `options = "klu"` in the [spice] table of signoff/cpldo.toml. A run of the pass bench with KLU on 2026-12-22 (`signoff run` and `signoff sim --schematic`) gave the same VGS at 1 mA and 10 mA and the same gate capacitance as the run without it, to the last printed digit (1 µV), at every corner on both netlists.
+
+The cost of a time step was measured with `make cost` on 2026-12-22 at tt. benches/pass_tran.sp steps the gate of the extracted pass array (200 MOSFETs, 4,245 resistors) by 130 mV at 12 MHz for 2 µs with a 1 ns step, 2,293 time points. It is a design-time bench, and no row reads it, so `signoff run` skips it.
+
+| Solver | Transient analysis time | Per time step |
+|---|---:|---:|
+| KLU | 7.14 s | 3.1 ms |
+| default sparse | 30.7 s | 13.4 ms |
 
 ## Cost of the first cell
 
-The figures below come from one run on 2026-12-22 of `signoff run signoff/cpldo.toml` (signoff 1.6c) with the cell `cpldo_pass` as the only layout, timed with GNU time on an 8-core machine. The drc, lvs and pex steps were also timed alone with `--only`. CPU time counts every process that the step started.
+The figures below come from one run on 2026-12-22 of `signoff run signoff/cpldo.toml` (signoff 1.6c) without KLU, with the cell `cpldo_pass` as the only layout, timed with GNU time on an 8-core machine. The drc, lvs and pex steps were also timed alone with `--only`. CPU time counts every process that the step started.
 
 | Step | Wall time | CPU time |
 |---|---|---|
@@ -24,3 +40,5 @@ The figures below come from one run on 2026-12-22 of `signoff run signoff/cpldo.
 The extracted netlist of `cpldo_pass` holds 200 MOSFETs, 4,245 resistors and 20 capacitors, against 200 MOSFETs in the schematic.
 
 One ngspice run of benches/pass.sp on that netlist at tt took 16.2 to 17.6 s of CPU (two runs, one thread). Reading the models took 0.14 to 0.22 s of it, reading the models and the netlist 0.54 to 0.76 s, and reading them with one operating point 1.3 s. Nearly all of the rest is the DC sweep of 326 points, about 48 ms a point, which the resistor network of the extraction dominates. signoff uses the kit's continuous model files, which load far faster than the 11 s that the architecture's budget assumed for sky130.lib.spice, so the fixed cost of a bench is about 1 s and the budget of a transient bench is set by the cost per time step of the extracted netlist.
+
+With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 2026-12-22 (GNU time, the same machine), against 28.4 s and 74.5 s without it.

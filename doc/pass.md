@@ -18,19 +18,23 @@ layout/pass.py writes the Magic Tcl. The fingers are drawn by Magic's sky130 dev
 - A p-tap strip between each pair of rows keeps every n-diffusion within 15 µm of a tap in the deep n-well, which the kit's latch-up rule asks for.
 - The p-tap ring (VOUT) lies inside the deep n-well, the n-tap ring (VIN) on its edge with the kit's n-well ring, and the substrate ring (VSS) outside. Each ring is closed, carries a metal 1 ring over its local interconnect, and is reached from its bus by via 1 where the bus crosses it.
 
-The generator draws fingers of 0.3 µm and longer. Below that the kit's generator staggers the gate contacts and widens the finger pitch to 0.48 µm, which the straps and gate bars here do not follow, so it refuses such a design point with one line. A probe on 2026-12-22 at L 0.15 µm failed drc and lvs, while L 0.3 µm with 200 fingers and L 0.5 µm with 100 fingers passed both (`signoff run --only drc,lvs` on copies of the design point). Shorter fingers are on the pending list.
+The generator draws fingers of 0.3 µm and longer, and 2.22 µm and wider. Below that the kit's generator staggers the gate contacts and widens the finger pitch to 0.48 µm, which the straps and gate bars here do not follow, so it refuses such a design point with one line. A probe on 2026-12-22 at L 0.15 µm failed drc and lvs, while L 0.3 µm with 200 fingers and L 0.5 µm with 100 fingers passed both (`signoff run --only drc,lvs` on copies of the design point). Shorter fingers are on the pending list. On a finger narrower than 2.22 µm the source and drain straps are too low for the 0.26 µm via 1 box that the kit's `via1_draw` accepts. The kit then skips the via with only a message, which leaves the straps open, so lvs fails while drc passes, and the build fails on that message as well. With 200 fingers, drc and lvs passed at W 2.22 µm and 2.23 µm and lvs failed at 2.21 µm (`signoff run --only drc,lvs` on copies of the design point, 2026-12-22).
 
 The cell measures 62.7 µm by 56.6 µm, 3,550 µm² (the area figure of the signoff run below).
 
-The straps are sized for 10 mA. A source strap carries 2.5 mA on 4.35 µm of metal 2, and the VOUT bus carries 5 mA each way from its label at mid-height. With 0.125 Ω per square, the mean drop from the VOUT label to the sources is 0.95 mV along the straps and 0.83 mV along the bus, 1.8 mV in all (`Pass.strap_drop_mv`). The drain side drops as much, which moves VGS only through the output conductance. The extracted VGS at 10 mA lies 3.1 to 3.2 mV above the schematic's, so contacts, local interconnect and via 1 add about 1.4 mV to the hand figure of the straps.
+The straps are sized for 10 mA. A source strap carries 2.5 mA on 4.35 µm of metal 2, and the VOUT bus carries 5 mA each way from its label at mid-height. With 0.125 Ω per square, the mean drop from the VOUT label to the sources is 0.95 mV along the straps and 0.83 mV along the bus, 1.78 mV in all (`Pass.strap_drop_mv`). The drain side drops as much, which moves VGS only through the output conductance. The extracted VGS at 10 mA lies 3.1 to 3.2 mV above the schematic's, so contacts, local interconnect and via 1 add about 1.4 mV to the hand figure of the straps.
 
 ## Bench
 
 benches/pass.sp holds the drain at the corner's VIN and the source at 1.2 V, sweeps the gate from 1.45 to 2.1 V in 2 mV steps and finds the gate voltage for 1 mA and for 10 mA. At the 10 mA point it runs an AC analysis at 1 MHz with drain and source held and prints the gate capacitance. signoff runs it on the extracted netlist at every corner through three stretch rows, which print and gate nothing.
 
-The own check `ocaps compare-pass` (`make compare`) reads VGS at 10 mA from the signoff run and from `signoff sim signoff/cpldo.toml pass --schematic`, and fails when the two differ by more than 10 mV at any corner.
+The own check `ocaps compare-pass` (`make compare`) reads VGS at 1 mA and 10 mA from the signoff run and from `signoff sim signoff/cpldo.toml pass --schematic`. It refuses figures written before designs/cpldo.toml last changed, and it fails when any of these holds at any corner:
 
-The table is the output of `make compare` after `signoff run signoff/cpldo.toml` (signoff 1.6c) of 2026-12-22 on the design point of this commit.
+- the extracted and schematic VGS at 10 mA differ by more than 10 mV;
+- the extracted-minus-schematic VGS at 1 mA is not between 0.08 and 0.12 of that at 10 mA, because a resistive drop scales with the current;
+- the hand strap drop at 10 mA is not between 0.4 and 1.0 of the extracted-minus-schematic VGS at 10 mA, because the hand figure counts the metal 2 straps and bus only and must lie below the extracted drop, while the contacts, local interconnect and via 1 are taken to add at most 1.5 times it. A hand figure off by a factor of 2 either way fails.
+
+The tables are the output of `make signoff` (signoff 1.6c, with KLU) of 2026-12-22 on the design point of this commit.
 
 | Corner | Schematic (V) | Extracted (V) | Difference (mV) |
 |---|---:|---:|---:|
@@ -39,6 +43,14 @@ The table is the output of `make compare` after `signoff run signoff/cpldo.toml`
 | ff_hot | 0.567578 | 0.570717 | +3.139 |
 
 Worst corner ss_cold at +3.170 mV, limit 10 mV: PASS
+
+| Corner | Extracted less schematic at 1 mA (mV) | At 10 mA (mV) | Ratio | Hand drop over the 10 mA figure |
+|---|---:|---:|---:|---:|
+| tt | +0.314 | +3.152 | 0.100 | 0.565 |
+| ss_cold | +0.321 | +3.170 | 0.101 | 0.562 |
+| ff_hot | +0.317 | +3.139 | 0.101 | 0.567 |
+
+Source drop, ratio within 0.08 to 0.12, hand figure 1.781 mV within 0.4 to 1.0 of the 10 mA figure: PASS
 
 The same runs gave these figures.
 
@@ -52,7 +64,7 @@ The VGS of the schematic agree within 2.5 mV with the table in the section First
 
 ## Gate capacitance against a hand calculation
 
-In saturation the gate sees two thirds of the oxide capacitance of the channel and the overlap capacitance on both sides. `ocaps.handcalc` reads the parameters of the kit's tt model card for the bin that holds L 0.5 µm and W 10 µm.
+In saturation the gate sees two thirds of the oxide capacitance of the channel and the overlap capacitance on both sides. `ocaps.handcalc` reads the parameters of the kit's tt model card for the bin that holds L 0.5 µm and W 10 µm. It refuses a bin whose geometry terms (xl, xw, llc, lwc, wlc and the like) are not at their neutral values, and a parameter whose mismatch term is not of the kit's own form. The figures hold at tt only.
 
 | Part | Value |
 |---|---|
@@ -61,8 +73,18 @@ In saturation the gate sees two thirds of the oxide capacitance of the channel a
 | Leff = L - 2 dlc | 0.4758 µm |
 | intrinsic, 200 × 2/3 × Cox × Weff × Leff | 5.254 pF |
 | overlap, 200 × (cgso + cgdo + 2 cf) × Weff | 0.952 pF |
+| drain overlap, 200 × (cgdo + cf) × Weff | 0.476 pF |
 | total | 6.206 pF |
 
-The schematic bench gives 5.98 pF at tt, 3.6 % below the hand figure, and the extraction adds about 0.1 pF of wiring. The test tests/test_handcalc.py repeats this comparison with its own ngspice run and fails outside ±25 %, which catches a factor of 2.
+The sign-off benches run the kit's continuous models, not the tt card. At tt both give the same toxe, epsrox, dlc, dwc, cgso, cgdo and cf for this device, which tests/test_handcalc.py checks with ngspice's own `showmod`. At the other corners the continuous models scale cgso and cgdo by the corner's oxide ratio.
+
+The same test file simulates MP at 10 mA at tt with the continuous models of the sign-off header and drives first the gate and then the drain at 1 MHz. The hand figure leaves out Cgb, the charge-centroid reduction of Cox and the bias-dependent overlap (cgsl, cgdl), and MP runs in moderate inversion (VGS - VTH about 0.12 V). ngspice's own operating point puts the intrinsic Cgs and Cgd 16 % below the two-thirds figure, Cgb at 0.54 pF and cgsl and cgdl at 0.09 pF. The gate capacitance must therefore lie between 0.90 and 1.02 of the hand total, and the drain capacitance between 1.00 and 1.15 of the drain overlap, which cgdl raises by 8.6 % at this bias.
+
+| Figure | ngspice | Hand | Ratio | Band |
+|---|---:|---:|---:|---|
+| gate capacitance | 5.984 pF | 6.206 pF | 0.964 | 0.90 to 1.02 |
+| drain capacitance | 0.523 pF | 0.476 pF | 1.099 | 1.00 to 1.15 |
+
+A missing or doubled overlap term, or 1/2 in place of 2/3, takes the gate ratio to 1.139, 0.836 or 1.223, and a doubled drain overlap takes the drain ratio to 0.55, so each fails. The gate band holds near this bias only. With far fewer fingers at the same 10 mA, the ratio passes 1.0, and the band must then be worked out again.
 
 Finding B1 of "Design review of the charge-pump regulator plan" took 4.8 pF for Cgs and Cgb at ff_hot. Less the overlap to the drain (0.48 pF), the bench gives 5.4 pF at ff_hot and 5.5 to 5.6 pF at the other corners for Cgs and Cgb at 10 mA, about 12 % more than the review assumed, which the undershoot budget of the regulator must carry.
