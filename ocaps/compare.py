@@ -140,27 +140,16 @@ def compare(schematic, extracted, corners, limit_mv):
     if isinstance(limit_mv, bool) or not isinstance(limit_mv, (int, float)) or not 0 <= limit_mv < math.inf:
         raise CompareError(f"limit must be a finite number of mV, at least 0, got {limit_mv!r}")
 
-    for corner in corners:
-        for kind, values in (("schematic", schematic), ("extracted", extracted)):
-            if corner not in values:
-                raise CompareError(f"corner {corner} missing from the {kind} values")
-            value = values[corner]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise CompareError(f"corner {corner}: {kind} value {value!r} is not a finite number")
-
-    # Subtract the decimal text of the values, because binary floats put a
-    # difference of exactly the limit a few ulp either side of it.
     limit = Decimal(str(limit_mv))
+    differences = [_difference_mv(schematic, extracted, corner) for corner in corners]
     results = []
-    differences = []
-    for corner in corners:
-        difference = (Decimal(str(extracted[corner])) - Decimal(str(schematic[corner]))) * 1000
-        differences.append(abs(difference))
+    for corner, difference in zip(corners, differences):
         results.append(
             Corner(corner, schematic[corner], extracted[corner], float(difference), abs(difference) <= limit)
         )
 
-    worst = results[differences.index(max(differences))]
+    magnitudes = [abs(difference) for difference in differences]
+    worst = results[magnitudes.index(max(magnitudes))]
     return Comparison(results, worst, limit_mv)
 
 
@@ -187,13 +176,17 @@ def source_drop(schematic_1ma, extracted_1ma, schematic_10ma, extracted_10ma, co
     return Drops(results, hand_mv)
 
 
-def _difference_mv(schematic, extracted, corner, load):
+def _difference_mv(schematic, extracted, corner, load=None):
+    at = f" at {load}" if load else ""
     for kind, values in (("schematic", schematic), ("extracted", extracted)):
         if corner not in values:
-            raise CompareError(f"corner {corner} missing from the {kind} values at {load}")
+            raise CompareError(f"corner {corner} missing from the {kind} values{at}")
         value = values[corner]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CompareError(f"corner {corner}: {kind} value {value!r} at {load} is not a finite number")
+            raise CompareError(f"corner {corner}: {kind} value {value!r}{at} is not a finite number")
+
+    # Subtract the decimal text of the values, because binary floats put a
+    # difference of exactly the limit a few ulp either side of it.
     return (Decimal(str(extracted[corner])) - Decimal(str(schematic[corner]))) * 1000
 
 
