@@ -42,3 +42,5 @@ The extracted netlist of `cpldo_pass` holds 200 MOSFETs, 4,245 resistors and 20 
 One ngspice run of benches/pass.sp on that netlist at tt took 16.2 to 17.6 s of CPU (two runs, one thread). Reading the models took 0.14 to 0.22 s of it, reading the models and the netlist 0.54 to 0.76 s, and reading them with one operating point 1.3 s. Nearly all of the rest is the DC sweep of 326 points, about 48 ms a point, which the resistor network of the extraction dominates. signoff uses the kit's continuous model files, which load far faster than the 11 s that the architecture's budget assumed for sky130.lib.spice, so the fixed cost of a bench is about 1 s and the budget of a transient bench is set by the cost per time step of the extracted netlist.
 
 With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 2026-12-22 (GNU time, the same machine), against 28.4 s and 74.5 s without it.
+
+`bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
