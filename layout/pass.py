@@ -39,8 +39,7 @@ SHORTEST_L = 0.3
 # at its sides, which gives the cut its 0.085 um enclosure
 VIA1_BOX = 0.26
 
-# A lower box is skipped by sky130::via1_draw with only a message, which holds no "error". The straps of a narrower
-# finger are then left open, and only lvs finds it.
+# sky130::via1_draw skips a lower box with only a message, which would leave the straps of a narrower finger open
 NARROWEST_W = round(2 * (STRAP_MARGIN + STRAP_SPLIT + 2 * VIA_MARGIN + VIA1_BOX), 2)
 
 # sheet resistance of metal 1 and metal 2 in the kit, ohm per square
