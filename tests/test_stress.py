@@ -13,6 +13,8 @@ from ocaps.measure import stress
 from ocaps.measure.stress import StressError
 
 STRESS = CASES / "stress"
+# run folders that signoff wrote for the pass bench, cut down to four devices
+SIGNOFF = CASES.parent / "fixtures" / "signoff"
 TRANSIENT = "tran 10n 3u\nwrite out.raw"
 
 
@@ -520,7 +522,7 @@ def test_plain_deck(tmp_path):
     ],
 )
 def test_signoff_netlists(folder, names, left_out):
-    netlist = stress.Netlist(STRESS / folder / "run.sp")
+    netlist = stress.Netlist(SIGNOFF / folder / "run.sp")
     devices, counted = stress.flatten(netlist)
 
     assert [device.path for device in devices] == names
@@ -531,7 +533,7 @@ def test_signoff_netlists(folder, names, left_out):
 
 
 def test_extracted_netlist_node_names(tmp_path):
-    shutil.copy(STRESS / "extracted" / "cells.spice", tmp_path / "cells.spice")
+    shutil.copy(SIGNOFF / "extracted" / "cells.spice", tmp_path / "cells.spice")
     raw, netlist = simulate(
         tmp_path,
         """
