@@ -5,11 +5,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := designs/cpldo.toml
 SHELL := /bin/bash
 
-NETLISTS := build/netlist/cpldo_pass.spice
+CELLS := cpldo_pass cpldo_prereg cpldo_cco cpldo_pump cpldo_string cpldo_pump_half
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump test clean
 
 all: signoff
 
@@ -28,7 +30,7 @@ constraints:
 
 netlist: $(NETLISTS)
 
-$(NETLISTS): $(DESIGN) templates/*.j2 ocaps/*.py | venv
+$(NETLISTS) &: $(DESIGN) templates/*.j2 ocaps/*.py | venv
 	$(PY) -m ocaps netlist $(DESIGN) --out build/netlist
 
 layout: $(LAYOUTS)
@@ -67,6 +69,12 @@ cost: build
 	@grep -E '^(timepoints|Transient analysis time|Transient timepoints)' build/cost/run.log
 	@echo "with the default sparse solver:"
 	@grep -E '^(timepoints|Transient analysis time|Transient timepoints)' build/cost/sparse.out
+
+# design-time benches of the pump half, on the schematic, and the crossing at ss, -40 C with 1.98 V in
+pump: netlist | venv
+	signoff sim signoff/cpldo.toml pump_alone pump_loop pump_start --schematic --out $(PUMP)/sim
+	signoff sim signoff/cpldo.toml pump_loop --schematic --corner ss_cold --at vdd=1.98 --out $(PUMP)/crossing
+	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing --out $(PUMP)/report.md
 
 test: venv
 	$(PY) -m pytest -q

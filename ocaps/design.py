@@ -39,7 +39,36 @@ SECTION_DEVICES = {
     "mf1": "pfet_01v8_lvt",
     "mf_diode": "nfet_01v8_lvt",
     "rf3": RESISTOR,
+    "mf2_mf3": "pfet_01v8_lvt",
+    "selector": "pfet_01v8_lvt",
+    "clock_driver_n": "nfet_01v8",
+    "clock_driver_p": "pfet_01v8",
+    "gate_driver_n": "nfet_01v8",
+    "gate_driver_p": "pfet_01v8",
+    "r_vlo_top": RESISTOR,
+    "r_vlo_bottom": RESISTOR,
+    "clo": CAPACITOR,
+    "cco_n": "nfet_01v8_lvt",
+    "cco_p": "pfet_01v8_lvt",
+    "cco_starve_n": "nfet_01v8",
+    "cco_starve_p": "pfet_01v8_lvt",
+    "r_cco_bias": RESISTOR,
+    "cco_bias": "pfet_01v8_lvt",
+    "cco_share": "nfet_01v8",
+    "cco_floor": "nfet_01v8",
+    "prereg_pass": "pfet_01v8_lvt",
+    "prereg_pair": "pfet_01v8_lvt",
+    "r_pull_down": RESISTOR,
+    "r_prereg_top": RESISTOR,
+    "r_prereg_bottom": RESISTOR,
+    "r_prereg_bias": RESISTOR,
+    "cc_prereg": CAPACITOR,
+    "decap": "nfet_01v8",
 }
+
+# the pre-regulator divider compares VDDP with VREF
+VREF_V = 0.6
+VDDP_TOLERANCE_V = 0.01
 
 
 class DesignError(Exception):
@@ -65,6 +94,7 @@ class Mosfet:
 class Resistor:
     device: str
     r_kohm: float
+    series: int = 1
 
 
 @dataclass(frozen=True)
@@ -109,6 +139,31 @@ class Design:
     mf1: Mosfet
     mf_diode: Mosfet
     rf3: Resistor
+    mf2_mf3: Mosfet
+    selector: Mosfet
+    clock_driver_n: Mosfet
+    clock_driver_p: Mosfet
+    gate_driver_n: Mosfet
+    gate_driver_p: Mosfet
+    r_vlo_top: Resistor
+    r_vlo_bottom: Resistor
+    clo: Capacitor
+    cco_n: Mosfet
+    cco_p: Mosfet
+    cco_starve_n: Mosfet
+    cco_starve_p: Mosfet
+    r_cco_bias: Resistor
+    cco_bias: Mosfet
+    cco_share: Mosfet
+    cco_floor: Mosfet
+    prereg_pass: Mosfet
+    prereg_pair: Mosfet
+    r_pull_down: Resistor
+    r_prereg_top: Resistor
+    r_prereg_bottom: Resistor
+    r_prereg_bias: Resistor
+    cc_prereg: Capacitor
+    decap: Mosfet
 
     def devices(self):
         return {name: getattr(self, name) for name in SECTION_DEVICES}
@@ -157,6 +212,16 @@ def _design(path, data):
         )
 
     devices = {name: _device(path, data, name) for name in SECTION_DEVICES}
+
+    top, bottom = devices["r_prereg_top"].r_kohm, devices["r_prereg_bottom"].r_kohm
+    divided = VREF_V * (1 + top / bottom)
+    if abs(divided - choice.vddp_v) > VDDP_TOLERANCE_V:
+        raise DesignError(
+            path,
+            "choice.vddp_v",
+            f"{choice.vddp_v} V is not what r_prereg_top and r_prereg_bottom make of {VREF_V} V "
+            f"({divided:.4f} V, tolerance {VDDP_TOLERANCE_V} V)",
+        )
     return Design(source=path, kit=KIT, choice=choice, **devices)
 
 

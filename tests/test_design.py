@@ -95,7 +95,7 @@ BAD_EDITS = {
     "not a number": (("mp", "w", "nan"), "mp.w", "must be finite, got nan"),
     "width as string": (("mp", "w", '"10"'), "mp.w", 'expected a number, got "10"'),
     "width as boolean": (("mp", "w", "true"), "mp.w", "expected a number, got true"),
-    "resistor unknown key": (("r1", "w", "1.0"), "r1.w", "unknown key, expected one of device, r_kohm"),
+    "resistor unknown key": (("r1", "w", "1.0"), "r1.w", "unknown key, expected one of device, r_kohm, series"),
     "capacitor key missing": (("cfly", "c_pf", None), "cfly.c_pf", "missing key"),
     "fingers fractional": (("mp", "fingers", "2.5"), "mp.fingers", "expected an integer, got 2.5"),
     "fingers float": (("mp", "fingers", "200.0"), "mp.fingers", "expected an integer, got 200.0"),
@@ -209,3 +209,20 @@ def test_optional_series_and_integer_sizes(design_copy):
     assert point.mp.w == 10.0
     assert isinstance(point.mp.w, float)
     assert isinstance(point.rg.r_kohm, float)
+
+
+# VDDP that the pre-regulator divider makes of VREF: 0.6 * (1 + 900/600) = 1.50 V
+@pytest.mark.parametrize(("vddp", "passes"), [(1.509, True), (1.491, True), (1.511, False), (1.489, False)])
+def test_vddp_matches_divider(vddp, passes, design_copy):
+    path = design_copy(("choice", "vddp_v", str(vddp)))
+    if passes:
+        assert load(path).choice.vddp_v == vddp
+    else:
+        with pytest.raises(DesignError, match="choice.vddp_v: .* is not what r_prereg_top and r_prereg_bottom make"):
+            load(path)
+
+
+@pytest.mark.parametrize(("section", "value"), [("r_prereg_top", "950.0"), ("r_prereg_bottom", "560.0")])
+def test_divider_edit_needs_vddp(section, value, design_copy):
+    with pytest.raises(DesignError, match="choice.vddp_v"):
+        load(design_copy((section, "r_kohm", value)))

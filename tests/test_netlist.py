@@ -55,7 +55,7 @@ def test_pass_cell_three_fingers(design_copy, out, capsys):
     path = design_copy(("mp", "fingers", "3"), ("mp", "l", "0.3"))
 
     assert cli.main(["netlist", str(path), "--out", str(out)]) == 0
-    assert capsys.readouterr().out == f"{out / 'cpldo_pass.spice'}\n"
+    assert capsys.readouterr().out == "".join(f"{out / cell}.spice\n" for cell in netlist.CELLS)
     check_pass_cell((out / "cpldo_pass.spice").read_text(), fingers=3, w=10.0, l=0.3)
 
 
@@ -128,3 +128,148 @@ def test_module_rejects_bad_design(design_copy, out):
     assert result.stdout == ""
     assert result.stderr == f"{path}: mp.l: 0.149 um is below the kit minimum of 0.15 um for nfet_01v8_lvt\n"
     assert os.listdir(out) == []
+
+
+# the pump half
+
+
+def instances(text):
+    """Kit and cell instances of every subcircuit of a rendered netlist, by subcircuit."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            current = cells.setdefault(fields[1], {"ports": fields[2:], "devices": {}})
+        elif fields[0] == ".ends":
+            current = None
+        else:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            values = dict(field.split("=") for field in fields[1:] if "=" in field)
+            current["devices"][fields[0]] = {"nodes": nodes[:-1], "model": nodes[-1], **values}
+    return cells
+
+
+def test_pump_half_cells():
+    cells = instances(netlist.render(load(DESIGN), "cpldo_pump_half"))
+
+    assert cells["cpldo_pump_half"]["ports"] == ["VIN", "VREF", "VCP", "VOUT", "VSS"]
+    assert [device["model"] for device in cells["cpldo_pump_half"]["devices"].values()] == [
+        "cpldo_prereg",
+        "cpldo_cco",
+        "cpldo_pump",
+        "cpldo_string",
+    ]
+    for name in ("cpldo_prereg", "cpldo_cco", "cpldo_pump", "cpldo_string"):
+        alone = instances(netlist.render(load(DESIGN), name))
+        assert alone == {name: cells[name]}
+
+
+def test_pump_switches_sit_in_their_own_wells():
+    pump = instances(netlist.render(load(DESIGN), "cpldo_pump"))["cpldo_pump"]["devices"]
+    switches = {name: pump[name]["nodes"] for name in ("XMINA", "XMINB", "XMOUTA", "XMOUTB")}
+
+    assert switches == {
+        "XMINA": ["VDDP", "GKA", "fa", "wia"],
+        "XMINB": ["VDDP", "GKB", "fb", "wib"],
+        "XMOUTA": ["VCP", "fb", "fa", "woa"],
+        "XMOUTB": ["VCP", "fa", "fb", "wob"],
+    }
+    for drain, gate, source, well in switches.values():
+        assert pump[f"XMS1_{well}"]["nodes"] == [drain, source, well, well]
+        assert pump[f"XMS2_{well}"]["nodes"] == [source, drain, well, well]
+        for selector in (f"XMS1_{well}", f"XMS2_{well}"):
+            assert pump[selector]["model"] == "sky130_fd_pr__pfet_01v8_lvt"
+            assert (pump[selector]["w"], pump[selector]["l"]) == ("3.0", "0.35")
+    assert len({well for *_, well in switches.values()}) == 4
+    assert pump["XCR"]["nodes"] == ["VCP", "VOUT"]
+
+
+def test_string_returns_to_vout():
+    string = instances(netlist.render(load(DESIGN), "cpldo_string"))["cpldo_string"]["devices"]
+
+    assert string["XMF1"]["nodes"] == ["s0", "s0", "VCP", "VCP"]
+    assert string["XMFD_0"]["nodes"] == ["s0", "s0", "s1", "s1"]
+    assert string["XRF3"]["nodes"] == ["s1", "VOUT", "VOUT"]
+    assert string["XMF3"]["nodes"] == ["NS", "VOUT", "sm", "sm"]
+
+
+def test_two_string_diodes(design_copy):
+    text = netlist.render(load(design_copy(("choice", "string_diodes", "2"))), "cpldo_string")
+    string = instances(text)["cpldo_string"]["devices"]
+
+    assert string["XMFD_1"]["nodes"] == ["s1", "s1", "s2", "s2"]
+    assert string["XRF3"]["nodes"] == ["s2", "VOUT", "VOUT"]
+
+
+def test_decap_is_repeated_not_multiplied():
+    prereg = instances(netlist.render(load(DESIGN), "cpldo_prereg"))["cpldo_prereg"]["devices"]
+    decaps = [name for name in prereg if name.startswith("XMCD_")]
+
+    assert len(decaps) == 18
+    assert not any(key in device for device in prereg.values() for key in ("m", "mult"))
+
+
+def test_diffusion_of_a_finger():
+    assert netlist.diffusion(10.0) == "ad=2.9 as=2.9 pd=20.58 ps=20.58"
+
+
+@pytest.mark.parametrize(("c_pf", "side"), [(4.0, 44.571), (20.0, 99.85), (2.0, 31.473)])
+def test_mim_side(c_pf, side):
+    assert netlist.mim_side(c_pf) == pytest.approx(side, abs=0.0005)
+    assert 2.0 * (side + 0.15) ** 2 == pytest.approx(c_pf * 1e3, rel=2e-4, abs=0)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), float("inf")])
+def test_bad_sizes_fail(value):
+    with pytest.raises(NetlistError):
+        netlist.mim_side(value)
+    with pytest.raises(NetlistError):
+        netlist.resistor_length(value)
+
+
+def test_resistor_below_its_heads():
+    with pytest.raises(NetlistError, match="below the two heads"):
+        netlist.resistor_length(0.2)
+    assert netlist.resistor_length(0.3) > 0.0592
+
+
+def test_bad_resistance_names_template(design_copy, out):
+    path = design_copy(("rf3", "r_kohm", "0.1"))
+    with pytest.raises(NetlistError, match=r"cpldo_string\.spice\.j2: 0\.1 kOhm is below the two heads"):
+        netlist.write(load(path), out)
+
+
+RESISTOR_DECK = """\
+res_xhigh_po lengths against ngspice
+{header}
+{lines}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def test_resistor_length_against_ngspice(tmp_path):
+    """The drawn length for a given resistance, simulated at tt and 25 C with 0.1 V across."""
+    from ocaps import sim
+
+    values = (100.0, 150.0, 752.0, 2360.0)
+    lines, prints = [], []
+    for index, r_kohm in enumerate(values):
+        lines.append(f"v{index} a{index} 0 0.1")
+        lines.append(f"x{index} a{index} 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={netlist.resistor_length(r_kohm)}")
+        prints.append(f"print r{index}_kohm")
+        lines.append("")
+    control = "\n".join(f"let r{index}_kohm = -0.1 / i(v{index}) / 1e3" for index in range(len(values)))
+    deck = RESISTOR_DECK.format(
+        header=sim.header("tt", 25), lines="\n".join(lines), prints=control + "\n" + "\n".join(prints)
+    )
+    output = sim.run(tmp_path, deck)
+    for index, r_kohm in enumerate(values):
+        found = [line for line in output.splitlines() if line.startswith(f"r{index}_kohm = ")]
+        assert len(found) == 1, output
+        assert float(found[0].split("=")[1]) == pytest.approx(r_kohm, rel=0.01, abs=0)

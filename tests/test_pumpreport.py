@@ -1,0 +1,159 @@
+import pytest
+
+from ocaps import pumpreport
+from ocaps.pumpreport import ReportError
+
+# figures that meet every check, per bench
+GOOD = {
+    "pump_alone": {"f_cco_mhz": 11.0, "vcp_v": 2.5, "max_pair_v": 1.7, "max_forward_v": 0.2},
+    "pump_loop": {"f_cco_mhz": 7.0, "vcp_v": 2.2, "max_pair_v": 1.7, "max_forward_v": 0.2},
+    "pump_start": {
+        "f_cco_mhz": 7.0,
+        "vcp_v": 2.2,
+        "max_pair_v": 1.7,
+        "max_forward_v": 0.2,
+        "vddp_max_v": 1.7,
+        "vddp_at_vin_pass_v": 1.65,
+        "vin_less_vddp_v": 0.02,
+        "vcp_vout_max_v": 1.3,
+        "vcp_vout_v": 1.0,
+    },
+}
+
+
+def write_runs(root, changes=None, skip=()):
+    """Post logs of every bench and corner under root/sim and the crossing under root/crossing."""
+    changes = changes or {}
+    for bench, figures in GOOD.items():
+        for corner in pumpreport.CORNERS:
+            run = f"{bench} {corner}"
+            if run in skip:
+                continue
+            values = {**figures, **changes.get(run, {})}
+            folder = root / "sim" / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            lines = [f"{name} = {value}" for name, value in values.items() if value is not None]
+            (folder / "post.log").write_text("\n".join(lines + ["max_pair_v is at xdut.x1 d-g at 1 us"]) + "\n")
+    crossing = root / "crossing" / "spec" / "pump_loop" / "ss_cold"
+    crossing.mkdir(parents=True)
+    values = {**GOOD["pump_loop"], **changes.get("pump_loop crossing", {})}
+    (crossing / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    return root / "sim", root / "crossing"
+
+
+def status(found, run, figure):
+    matches = [check for check in found if check.run == run and check.figure == figure]
+    assert len(matches) == 1, (run, figure)
+    return matches[0].met
+
+
+def test_every_check_met(tmp_path):
+    runs = pumpreport.collect(*write_runs(tmp_path))
+    found = pumpreport.checks(runs)
+
+    assert len(runs) == 10
+    assert all(check.met for check in found)
+    assert "checks met, 0 missed." in pumpreport.table(runs, found)
+
+
+@pytest.mark.parametrize(
+    ("run", "figure", "inside", "past"),
+    [
+        ("pump_alone ss_cold", "vcp_v", 2.4, 2.399),
+        ("pump_loop tt", "max_pair_v", 1.8, 1.801),
+        ("pump_loop crossing", "max_pair_v", 1.8, 1.801),
+        ("pump_start ff_hot", "max_forward_v", 0.3, 0.301),
+        ("pump_start ff_hot", "vddp_at_vin_pass_v", 1.75, 1.751),
+        ("pump_start tt", "vddp_max_v", 1.75, 1.751),
+        ("pump_start ss_cold", "vin_less_vddp_v", 0.1, 0.101),
+        ("pump_start ss_cold", "vcp_vout_max_v", 1.8, 1.801),
+        ("pump_start tt", "vcp_vout_v", 0.5, 0.499),
+    ],
+)
+def test_limit_edges(tmp_path, run, figure, inside, past):
+    for value, expected in ((inside, True), (past, False)):
+        root = tmp_path / str(value)
+        found = pumpreport.checks(pumpreport.collect(*write_runs(root, {run: {figure: value}})))
+        assert status(found, run, figure) is expected
+
+
+@pytest.mark.parametrize(("loop", "met"), [(10.99, True), (11.0, False), (11.01, False)])
+def test_cco_below_its_top(tmp_path, loop, met):
+    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, {"pump_loop ff_hot": {"f_cco_mhz": loop}})))
+
+    assert status(found, "pump_loop ff_hot", "f_cco_mhz") is met
+    assert status(found, "pump_loop tt", "f_cco_mhz") is True
+
+
+def test_top_is_taken_per_corner(tmp_path):
+    # a lower top at one corner must not be judged against another corner's top
+    changes = {"pump_alone ss_cold": {"f_cco_mhz": 6.5}, "pump_alone ff_hot": {"f_cco_mhz": 12.0}}
+    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, changes)))
+
+    assert status(found, "pump_loop ss_cold", "f_cco_mhz") is False
+    assert status(found, "pump_loop ff_hot", "f_cco_mhz") is True
+
+
+def test_start_without_vin_pass(tmp_path):
+    runs = pumpreport.collect(*write_runs(tmp_path, {"pump_start ss_cold": {"vddp_at_vin_pass_v": None}}))
+    found = pumpreport.checks(runs)
+
+    assert not [check for check in found if check.run == "pump_start ss_cold" and check.figure == "vddp_at_vin_pass_v"]
+    assert status(found, "pump_start ff_hot", "vddp_at_vin_pass_v") is True
+
+
+def test_missing_figure_fails(tmp_path):
+    runs = pumpreport.collect(*write_runs(tmp_path, {"pump_loop tt": {"max_forward_v": None}}))
+    with pytest.raises(ReportError, match="pump_loop tt: no figure max_forward_v"):
+        pumpreport.checks(runs)
+
+
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(ReportError, match=r"pump_start/ff_hot/post.log: not found"):
+        pumpreport.collect(*write_runs(tmp_path, skip=("pump_start ff_hot",)))
+
+
+def test_crossing_must_be_one_run(tmp_path):
+    sim, crossing = write_runs(tmp_path)
+    (crossing / "spec" / "pump_loop" / "ss_cold_vdd_1.98").mkdir()
+    with pytest.raises(ReportError, match="expected one ss_cold run, found 2"):
+        pumpreport.collect(sim, crossing)
+
+
+@pytest.mark.parametrize(
+    ("text", "message"),
+    [
+        ("vcp_v = 2.4\nvcp_v = 2.5\n", "printed twice"),
+        ("vcp_v = two\n", "is not a number"),
+        ("vcp_v = nan\n", "vcp_v is nan"),
+        ("Vcp V = 2.4\n", "cannot parse"),
+        ("no figure here\n", "no figure"),
+        ("", "no figure"),
+    ],
+)
+def test_garbled_log(tmp_path, text, message):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        pumpreport.read_figures(path)
+
+
+def test_log_not_utf8(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_bytes(b"vcp_v = 2.4\n\xff\xfe\n")
+    with pytest.raises(ReportError, match="cannot be read"):
+        pumpreport.read_figures(path)
+
+
+def test_command_line(tmp_path, capsys):
+    sim, crossing = write_runs(tmp_path, {"pump_loop tt": {"max_pair_v": 1.9}})
+    out = tmp_path / "report.md"
+
+    assert pumpreport.main([str(sim), str(crossing), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert printed == out.read_text()
+    assert "| pump_loop tt | max_pair_v | 1.9 | at most 1.8 |" in printed
+    assert "MISSED" in printed
+
+    assert pumpreport.main([str(tmp_path / "absent"), str(crossing)]) == 2
+    assert "not found" in capsys.readouterr().err
