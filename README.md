@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending. Both exit 0, so CI passes on either, while `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. `make signoff` prints the verdict line again as its last line, after the comparison, and CI ends with it, after the pending list. No release is cut while the verdict is OPEN.
 
-Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) and `make cost` (the cost of a transient time step, with and without KLU).
+Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) `make cost` (the cost of a transient time step, with and without KLU) and `make pump` (the design-time benches of the pump half at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see doc/pump.md). CI runs `make pump` too.
 
 ## Tools
 
@@ -39,11 +39,12 @@ The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `ma
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | `cpldo.toml`, the locked limits `cpldo.limits.toml` and the pending list |
 | `doc/` | cell notes, flow costs and the design review table |
-| `tests/` | pytest tests, `tests/cases` for own inputs. `tests/fixtures` will hold files from elsewhere and is made with the first of them, so it does not exist yet |
+| `tests/` | pytest tests, `tests/cases` for own inputs, `tests/fixtures` for files that another tool wrote (see its README) |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
 | `cpldo_pass` | laid out, DRC, LVS and RC extraction through `signoff` | the pass device MP, see doc/pass.md |
+| `cpldo_pump_half` | schematic, with its cells `cpldo_prereg`, `cpldo_cco`, `cpldo_pump` and `cpldo_string` | pre-regulator, oscillator, pump and feedback string, see doc/pump.md |
 | `cpldo` | schematic and layout not built yet | the whole regulator |
