@@ -22,7 +22,6 @@ class Bench:
     prefix: str
     start: float
     stop: float
-    whole_start: float = 0.0
 
 
 # window of steady operation and the instance path of the pump half in each deck

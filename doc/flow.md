@@ -49,3 +49,5 @@ One ngspice run of benches/pass.sp on that netlist at tt took 16.2 to 17.6 s of 
 With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 2026-12-22 (GNU time, the same machine), against 28.4 s and 74.5 s without it.
 
 `bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
+
+With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit ea7542c, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 522 s of wall time and 745 s of CPU on 2026-12-22. The tests took 77 s of it, and `make pump`, which runs about 590 s of ngspice, took most of the rest.

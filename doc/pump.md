@@ -16,7 +16,7 @@ The pump half makes VCP, the supply of the gate of MP, about 1 V above VOUT. It 
 
 **Pre-regulator.** A pfet_01v8_lvt pass device (W 20 µm, L 0.35 µm) runs from VIN to VDDP, and its gate is pulled down by 4 MΩ in two halves, so VDDP follows VIN from the start of the ramp. A one-stage symmetric amplifier with a pfet_01v8_lvt pair at VREF and a 2 µA tail compares VDDP through a 900 kΩ and 600 kΩ divider with VREF, which sets VDDP at 1.50 V. Its pull-up mirror is 1.25 times its pull-down, so that the balanced amplifier already holds the pass gate near 1 V against the pull-down resistors. A 1 pF MIM from the pass gate to VDDP compensates the loop, and 18 nfet_01v8 gate capacitors of 20 µm by 20 µm (about 60 pF) hold VDDP against the charge that each clock edge draws.
 
-**Oscillator.** A resistor of 2.36 MΩ from VDDP into an nfet diode sets the bias. A pfet source delivers Ib0, 13 times that bias, into the control node; a mirror of the sensed current at NS pulls current out of it, and the remainder flows into an nfet diode whose share, with a small fixed floor, starves the five inverters of the ring. A sensed current above Ib0 only pulls the control node to ground, so the ring falls back to its floor. The ring's inverters are nfet_01v8_lvt and pfet_01v8_lvt devices of L 0.5 µm. Buffers make two opposite phases, and drivers of nfet W 1.6 µm and pfet W 5 µm drive the flying capacitors. The input switches take their gates from separate drivers whose low rail VLO is a 752 kΩ and 100 kΩ divider from VDDP with 2 pF to VSS, about 0.18 V.
+**Oscillator.** A resistor of 2.36 MΩ from VDDP into an nfet diode sets the bias. A pfet source delivers Ib0, 13 times that bias, into the control node. A mirror of the sensed current at NS pulls current out of it, and the remainder flows into an nfet diode whose share, with a small fixed floor, starves the five inverters of the ring. A sensed current above Ib0 only pulls the control node to ground, so the ring falls back to its floor. The ring's inverters are nfet_01v8_lvt and pfet_01v8_lvt devices of L 0.5 µm. Buffers make two opposite phases, and drivers of nfet W 1.6 µm and pfet W 5 µm drive the flying capacitors. The input switches take their gates from separate drivers whose low rail VLO is a 752 kΩ and 100 kΩ divider from VDDP with 2 pF to VSS, about 0.18 V.
 
 **Pump.** Two 4 pF MIM flying capacitors on opposite phases feed VCP through cross-coupled pfet_01v8 output switches (W 10 µm, L 0.15 µm) and are recharged from VDDP through pfet_01v8 input switches of the same size, gated from the VLO drivers. Each switch sits in its own n-well, which two cross-gated pfet_01v8_lvt selectors (W 3 µm, L 0.35 µm) tie to the higher of the switch's two terminals. CR, 20 pF, runs from VCP to VOUT.
 
@@ -42,7 +42,7 @@ The three design-time benches are plain decks in benches/ that `make pump` runs 
 | pump_loop | cpldo_pump_half | VIN at the corner's supply, VREF 0.6 V, VOUT 1.2 V, 20 µA from VCP beside the string, VCP set to 2.2 V at t = 0 | 12 to 14 µs |
 | pump_start | cpldo_pump_half | VIN and VOUT ramp from 0 in 10 µs, VREF 0.6 V, 20 µA from VCP once VCP is above VOUT, ramped with VIN | 27.5 to 29.5 µs |
 
-A fixed 20 µA sink in pump_start pulled the idle VCP to -2.5 V before the pump ran and produced false pairs of 2.8 V, so the load there flows only once VCP is 0.3 V above VOUT. Every figure below is taken over whole periods of the oscillator phase ahead of the clock drivers, because the flying capacitors kick the clock nodes at each edge. The largest terminal pair covers every kit device of the run, over the window in pump_alone and pump_loop and over the whole run in pump_start. The forward voltage covers the p+ to n-well junctions of the pump's switches and selectors in the window; the figure over the whole run is printed beside it.
+In an earlier run a fixed 20 µA sink in pump_start pulled the idle VCP to -2.5 V before the pump ran and produced false pairs of 2.8 V, so the load there flows only once VCP is 0.3 V above VOUT. Every figure below is taken over whole periods of the oscillator phase ahead of the clock drivers, because the flying capacitors kick the clock nodes at each edge. The largest terminal pair covers every kit device of the run, over the window in pump_alone and pump_loop and over the whole run in pump_start. The forward voltage covers the p+ to n-well junctions of the pump's switches and selectors in the window, and the figure over the whole run is printed beside it.
 
 ## Figures
 
