@@ -70,11 +70,12 @@ cost: build
 	@echo "with the default sparse solver:"
 	@grep -E '^(timepoints|Transient analysis time|Transient timepoints)' build/cost/sparse.out
 
-# design-time benches of the pump half, on the schematic, and the crossing at ss, -40 C with 1.98 V in
+# design-time benches of the pump half on the schematic, the crossing at ss, -40 C with 1.98 V in, and the oscillator
 pump: netlist | venv
 	signoff sim signoff/cpldo.toml pump_alone pump_loop pump_start --schematic --out $(PUMP)/sim
 	signoff sim signoff/cpldo.toml pump_loop --schematic --corner ss_cold --at vdd=1.98 --out $(PUMP)/crossing
-	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing --out $(PUMP)/report.md
+	signoff sim signoff/cpldo.toml cco --schematic --out $(PUMP)/cco
+	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing $(PUMP)/cco --out $(PUMP)/report.md
 
 test: venv
 	$(PY) -m pytest -q

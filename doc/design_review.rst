@@ -273,7 +273,7 @@ One reviewer with the requirements and the plan reviewed the pump half as drawn,
      - A 14 µs pump_loop with a 0.2 ns largest step took 70,000 steps and 55 to 63 s of CPU, about 0.58 s a pump cycle on the schematic alone, against 50 to 62 ms a cycle in the budget of finding B4.
      - serious
      - The cost is measured and recorded in doc/pump.md and doc/flow.md. With a 1 ns largest step pump_loop gave the same VCP to 0.1 mV at 0.18 s a cycle. The step and the windows of the sign-off benches are chosen with the regulator.
-     - doc/pump.md (`make pump` of 2026-12-22): 0.57 s a cycle in pump_loop at tt. Pending as miss:pump:cycle_cost.
+     - doc/pump.md (`make pump` of 2026-12-22): 0.58 s a cycle in pump_loop at tt. Pending as miss:pump:cycle_cost.
    * - P9
      - Three devices of the oscillator's bias had no junction areas, and the string's 2 µm devices carried the areas of 5 µm devices.
      - minor

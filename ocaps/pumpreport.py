@@ -8,6 +8,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("pump_alone", "pump_loop", "pump_start")
 CROSSING = "crossing"
+TOP_MHZ = 12.0
+CCO_FIGURES = ("f_0ua_mhz", "f_2ua_mhz", "f_4ua_mhz", "f_20ua_mhz")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -33,8 +35,11 @@ class Check:
         return self.value >= self.limit
 
 
-def read_figures(path):
-    """The name = number lines of a post script's log; any other line with ' = ' is an error."""
+def read_figures(path, names=None):
+    """The name = number lines of a post script's log, where any other line with ' = ' is an error.
+
+    With names, the log is ngspice's own, and only lines that begin with one of the names are read, each exactly once.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -45,6 +50,8 @@ def read_figures(path):
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if " = " not in line:
+            continue
+        if names is not None and line.split(" ", 1)[0] not in names:
             continue
         match = FIGURE.match(line.strip())
         if not match:
@@ -61,15 +68,20 @@ def read_figures(path):
         figures[name] = value
     if not figures:
         raise ReportError(f"{path}: no figure")
+    missing = [name for name in names or () if name not in figures]
+    if missing:
+        raise ReportError(f"{path}: no {', '.join(missing)}")
     return figures
 
 
-def collect(sim, crossing):
-    """Figures of every bench and corner under sim, and of the crossing run, keyed by run name."""
+def collect(sim, crossing, cco):
+    """Figures of every bench and corner under sim, of the oscillator under cco and of the crossing run, by run name."""
     runs = {}
     for bench in BENCHES:
         for corner in CORNERS:
             runs[f"{bench} {corner}"] = read_figures(Path(sim) / "spec" / bench / corner / "post.log")
+    for corner in CORNERS:
+        runs[f"cco {corner}"] = read_figures(Path(cco) / "spec" / "cco" / corner / "run.log", CCO_FIGURES)
     folders = sorted((Path(crossing) / "spec" / "pump_loop").glob("ss_cold*"))
     if len(folders) != 1:
         raise ReportError(f"{Path(crossing) / 'spec' / 'pump_loop'}: expected one ss_cold run, found {len(folders)}")
@@ -90,7 +102,12 @@ def checks(runs):
         found.append(Check(run, figure, need(runs[run], run, figure), limit, sense, rule))
 
     add("pump_alone ss_cold", "vcp_v", 2.4, "min", "VCP with VDDP at 1.55 V, 20 uA and the CCO at its top frequency")
+    for corner in CORNERS:
+        add(f"pump_alone {corner}", "f_cco_mhz", TOP_MHZ, "max", "top frequency of the CCO")
+        add(f"cco {corner}", "f_0ua_mhz", TOP_MHZ, "max", "top frequency of the CCO, no sensed current")
     for run in runs:
+        if run.startswith("cco "):
+            continue
         add(run, "max_pair_v", 1.8, "max", "largest terminal pair of any device")
         add(run, "max_forward_v", 0.3, "max", "largest forward junction of a pump switch in steady operation")
     for corner in CORNERS:
@@ -129,10 +146,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ocaps.pumpreport", description="Table and checks of the pump benches.")
     parser.add_argument("sim", type=Path, help="--out folder of signoff sim of the three pump benches")
     parser.add_argument("crossing", type=Path, help="--out folder of the pump_loop run at ss_cold with 1.98 V in")
+    parser.add_argument("cco", type=Path, help="--out folder of signoff sim of the cco bench")
     parser.add_argument("--out", type=Path, help="write the report here as well")
     arguments = parser.parse_args(argv)
     try:
-        runs = collect(arguments.sim, arguments.crossing)
+        runs = collect(arguments.sim, arguments.crossing, arguments.cco)
         text = table(runs, checks(runs))
         if arguments.out:
             arguments.out.parent.mkdir(parents=True, exist_ok=True)

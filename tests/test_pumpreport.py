@@ -21,8 +21,11 @@ GOOD = {
 }
 
 
+CCO = {"f_0ua_mhz": 11.2, "f_2ua_mhz": 6.2, "f_4ua_mhz": 2.1, "f_20ua_mhz": 2.1}
+
+
 def write_runs(root, changes=None, skip=()):
-    """Post logs of every bench and corner under root/sim and the crossing under root/crossing."""
+    """Post logs of every bench and corner under root/sim, the crossing under root/crossing, cco under root/cco."""
     changes = changes or {}
     for bench, figures in GOOD.items():
         for corner in pumpreport.CORNERS:
@@ -38,7 +41,15 @@ def write_runs(root, changes=None, skip=()):
     crossing.mkdir(parents=True)
     values = {**GOOD["pump_loop"], **changes.get("pump_loop crossing", {})}
     (crossing / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    return root / "sim", root / "crossing"
+    for corner in pumpreport.CORNERS:
+        if f"cco {corner}" in skip:
+            continue
+        folder = root / "cco" / "spec" / "cco" / corner
+        folder.mkdir(parents=True)
+        values = {**CCO, **changes.get(f"cco {corner}", {})}
+        text = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+        (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + text)
+    return root / "sim", root / "crossing", root / "cco"
 
 
 def status(found, run, figure):
@@ -51,7 +62,7 @@ def test_every_check_met(tmp_path):
     runs = pumpreport.collect(*write_runs(tmp_path))
     found = pumpreport.checks(runs)
 
-    assert len(runs) == 10
+    assert len(runs) == 13
     assert all(check.met for check in found)
     assert "checks met, 0 missed." in pumpreport.table(runs, found)
 
@@ -60,6 +71,8 @@ def test_every_check_met(tmp_path):
     ("run", "figure", "inside", "past"),
     [
         ("pump_alone ss_cold", "vcp_v", 2.4, 2.399),
+        ("pump_alone ff_hot", "f_cco_mhz", 12.0, 12.001),
+        ("cco tt", "f_0ua_mhz", 12.0, 12.001),
         ("pump_loop tt", "max_pair_v", 1.8, 1.801),
         ("pump_loop crossing", "max_pair_v", 1.8, 1.801),
         ("pump_start ff_hot", "max_forward_v", 0.3, 0.301),
@@ -114,10 +127,10 @@ def test_missing_corner_fails(tmp_path):
 
 
 def test_crossing_must_be_one_run(tmp_path):
-    sim, crossing = write_runs(tmp_path)
+    sim, crossing, cco = write_runs(tmp_path)
     (crossing / "spec" / "pump_loop" / "ss_cold_vdd_1.98").mkdir()
     with pytest.raises(ReportError, match="expected one ss_cold run, found 2"):
-        pumpreport.collect(sim, crossing)
+        pumpreport.collect(sim, crossing, cco)
 
 
 @pytest.mark.parametrize(
@@ -146,14 +159,38 @@ def test_log_not_utf8(tmp_path):
 
 
 def test_command_line(tmp_path, capsys):
-    sim, crossing = write_runs(tmp_path, {"pump_loop tt": {"max_pair_v": 1.9}})
+    sim, crossing, cco = write_runs(tmp_path, {"pump_loop tt": {"max_pair_v": 1.9}})
     out = tmp_path / "report.md"
 
-    assert pumpreport.main([str(sim), str(crossing), "--out", str(out)]) == 0
+    assert pumpreport.main([str(sim), str(crossing), str(cco), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     assert printed == out.read_text()
     assert "| pump_loop tt | max_pair_v | 1.9 | at most 1.8 |" in printed
     assert "MISSED" in printed
 
-    assert pumpreport.main([str(tmp_path / "absent"), str(crossing)]) == 2
+    assert pumpreport.main([str(tmp_path / "absent"), str(crossing), str(cco)]) == 2
     assert "not found" in capsys.readouterr().err
+
+
+def test_missing_cco_corner_fails(tmp_path):
+    with pytest.raises(ReportError, match=r"cco/ss_cold/run.log: not found"):
+        pumpreport.collect(*write_runs(tmp_path, skip=("cco ss_cold",)))
+
+
+def test_cco_without_its_top_fails(tmp_path):
+    with pytest.raises(ReportError, match=r"cco/ff_hot/run.log: no f_0ua_mhz"):
+        pumpreport.collect(*write_runs(tmp_path, {"cco ff_hot": {"f_0ua_mhz": None}}))
+
+
+def test_ngspice_log_reads_only_the_named_figures(tmp_path):
+    path = tmp_path / "run.log"
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "first               =  3.0e-07 targ=  3.0e-07"]
+    lines += [f"{name} = {value}" for name, value in CCO.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+    assert pumpreport.read_figures(path, pumpreport.CCO_FIGURES) == CCO
+    with pytest.raises(ReportError, match="cannot parse"):
+        pumpreport.read_figures(path)
+    path.write_text("\n".join(lines + ["f_2ua_mhz = 6.3"]) + "\n")
+    with pytest.raises(ReportError, match="f_2ua_mhz is printed twice"):
+        pumpreport.read_figures(path, pumpreport.CCO_FIGURES)

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending. Both exit 0, so CI passes on either, while `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. `make signoff` prints the verdict line again as its last line, after the comparison, and CI ends with it, after the pending list. No release is cut while the verdict is OPEN.
 
-Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) `make cost` (the cost of a transient time step, with and without KLU) and `make pump` (the design-time benches of the pump half at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see doc/pump.md). CI runs `make pump` too.
+Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) `make cost` (the cost of a transient time step, with and without KLU) and `make pump` (the design-time benches of the pump half and its oscillator at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see doc/pump.md). CI runs `make pump` too.
 
 ## Tools
 

@@ -9,7 +9,7 @@
 | sign-off | `signoff run signoff/cpldo.toml` | build/signoff/cpldo/report.json, spec/values.csv |
 | comparison | `signoff sim signoff/cpldo.toml pass --schematic`, then `ocaps compare-pass` | build/pass/compare.md |
 | cost | `make cost`, the transient of benches/pass_tran.sp with KLU and again with the default solver | build/cost/run.log, build/cost/sparse.out |
-| pump | `make pump`, `signoff sim --schematic` of pump_alone, pump_loop and pump_start at the three corners and of pump_loop at ss, -40 °C with 1.98 V in, then `python -m ocaps.pumpreport` | build/pump/sim, build/pump/crossing, build/pump/report.md |
+| pump | `make pump`, `signoff sim --schematic` of pump_alone, pump_loop and pump_start at the three corners, of pump_loop at ss, -40 °C with 1.98 V in and of cco, then `python -m ocaps.pumpreport` | build/pump/sim, build/pump/crossing, build/pump/cco, build/pump/report.md |
 
 `make signoff` ends by printing the last line of the signoff run again, after the comparison, so the verdict is the last thing it shows. `SIGNOFF PASS` is the only verdict that signs off. `SIGNOFF OPEN` exits 0, because every item that failed is on signoff/pending, so CI passes on it too and prints the pending list, then the verdict once more.
 
@@ -28,7 +28,7 @@ The cost of a time step was measured with `make cost` on 2026-12-22 at tt. bench
 
 ## Cost of a pump cycle
 
-The pump half on the schematic (111 kit devices, no layout yet) was timed by `rusage` in every run of `make pump` on 2026-12-22, one ngspice thread a run, with Gear integration and a 0.2 ns largest step. One pump cycle cost 0.57 s of analysis time in pump_loop at tt (99 cycles in 56.7 s, 0.79 ms a time point), 0.22 s in pump_alone at tt and about 0.54 s in pump_start. The largest step sets the number of time points, so the cost of a cycle grows as the frequency falls. With a 1 ns largest step pump_loop at tt took 18.3 s, 0.18 s a cycle, with the same VCP to 0.1 mV. Both are far above the 50 to 62 ms a cycle that the simulation budget assumed for the pump with the pass array, and the miss is on the pending list. The whole `make pump` took 190 s of wall time and 620 s of CPU on the 8-core machine. doc/pump.md gives every run.
+The pump half on the schematic (111 kit devices, no layout yet) was timed by `rusage` in every run of `make pump` on 2026-12-22, one ngspice thread a run, with Gear integration and a 0.2 ns largest step. One pump cycle cost 0.58 s of analysis time in pump_loop at tt (99 cycles in 57.6 s, 0.81 ms a time point), 0.22 s in pump_alone at tt and about 0.59 s in pump_start. The largest step sets the number of time points, so the cost of a cycle grows as the frequency falls. With a 1 ns largest step pump_loop at tt took 18.3 s, 0.18 s a cycle, with the same VCP to 0.1 mV. Both are far above the 50 to 62 ms a cycle that the simulation budget assumed for the pump with the pass array, and the miss is on the pending list. The whole `make pump`, with the cco bench, took 254 s of wall time and 796 s of CPU on the 8-core machine. doc/pump.md gives every run.
 
 ## Cost of the first cell
 
@@ -50,4 +50,4 @@ With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 
 
 `bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
 
-With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit ea7542c, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 522 s of wall time and 745 s of CPU on 2026-12-22. The tests took 77 s of it, and `make pump`, which runs about 590 s of ngspice, took most of the rest.
+With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit ea7542c, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 522 s of wall time and 745 s of CPU on 2026-12-22. The tests took 77 s of it, and `make pump`, about 610 s of ngspice analysis time before the cco bench was added, took most of the rest.

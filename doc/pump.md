@@ -41,12 +41,13 @@ The three design-time benches are plain decks in benches/ that `make pump` runs 
 | pump_alone | cpldo_cco and cpldo_pump, the string left out, so the CCO runs at its top frequency | VDDP forced to 1.55 V at ss_cold and 1.60 V elsewhere, VOUT 1.2 V, 20 µA from VCP to VOUT, VCP set to 2.3 V at t = 0 | 6 to 8 µs |
 | pump_loop | cpldo_pump_half | VIN at the corner's supply, VREF 0.6 V, VOUT 1.2 V, 20 µA from VCP beside the string, VCP set to 2.2 V at t = 0 | 12 to 14 µs |
 | pump_start | cpldo_pump_half | VIN and VOUT ramp from 0 in 10 µs, VREF 0.6 V, 20 µA from VCP once VCP is above VOUT, ramped with VIN | 27.5 to 29.5 µs |
+| cco | cpldo_cco alone | VDDP at 1.52 V, a sensed current of 0, 2, 4 and 20 µA into NS | rising edges 3 to 7 of the phase ahead of the drivers, in four runs |
 
 In an earlier run a fixed 20 µA sink in pump_start pulled the idle VCP to -2.5 V before the pump ran and produced false pairs of 2.8 V, so the load there flows only once VCP is 0.3 V above VOUT. Every figure below is taken over whole periods of the oscillator phase ahead of the clock drivers, because the flying capacitors kick the clock nodes at each edge. The largest terminal pair covers every kit device of the run, over the window in pump_alone and pump_loop and over the whole run in pump_start. The forward voltage covers the p+ to n-well junctions of the pump's switches and selectors in the window, and the figure over the whole run is printed beside it.
 
 ## Figures
 
-All figures come from `make pump` on the committed design point, run on 2026-12-22 (build/pump/report.md). Each check in that report was met, 41 of 41.
+All figures come from `make pump` on the committed design point, run on 2026-12-22 (build/pump/report.md). Each check in that report was met, 47 of 47.
 
 | Run | CCO MHz | VCP V | VCP - VOUT V | VCP ripple mV | VDDP mean, peak V | Largest pair V | Forward V, window (run) |
 |---|---|---|---|---|---|---|---|
@@ -62,6 +63,14 @@ All figures come from `make pump` on the committed design point, run on 2026-12-
 | pump_start ff_hot | 5.33 | 1.966 | 0.766 | 95.6 | 1.546, 1.594 | 1.782 | 0.225 (0.255) |
 
 VIN draws 87.7, 77.0 and 98.1 µA in pump_loop at tt, ss_cold and ff_hot, and 78.7 µA in the crossing, of which the pump takes about twice the 21.5 to 22.6 µA it delivers. In pump_alone at ss_cold, with VDDP at 1.55 V and the CCO at its top frequency, 20 µA leaves VCP at 2.536 V, so the pump reaches the 2.4 V that ss_cold needs. The closed loop settles below the top frequency at every corner (7.07, 8.37 and 5.33 MHz against 11.49, 11.00 and 11.71 MHz). In pump_start VDDP follows VIN to within 7 to 40 mV at VIN = 1.5 V, reaches 1.665 V (tt) and 1.699 V (ff_hot) when VIN passes 1.75 V, and peaks at 1.702, 1.609 and 1.735 V. VCP - VOUT stays at or below 1.227, 1.322 and 0.996 V through the start, and the pump starts at every corner. The pump's junctions are forward-biased by at most 0.261 V in steady operation, which meets the 0.3 V rule at every corner. During the ramp the output switches reach 0.318 V.
+
+**Oscillator.** The cco bench gave these frequencies against the sensed current, with VDDP at 1.52 V (the same `make pump` run). With no sensed current the ring runs at its top frequency, at or below 11.42 MHz at every corner. A sensed current above Ib0 leaves only the floor, 1.49 to 2.93 MHz.
+
+| Corner | 0 µA | 2 µA | 4 µA | 20 µA |
+|---|---|---|---|---|
+| tt | 11.23 MHz | 6.22 MHz | 2.12 MHz | 2.12 MHz |
+| ss_cold | 10.82 MHz | 5.66 MHz | 2.93 MHz | 2.93 MHz |
+| ff_hot | 11.42 MHz | 6.83 MHz | 2.40 MHz | 1.49 MHz |
 
 **Flying node and reverse charge.** In pump_alone the flying node peaks at 2.613 V (tt), 2.692 V (ss_cold) and 2.458 V (ff_hot), and the input switches carry 2.50, 1.57 and 3.41 pC a cycle back from the flying node to VDDP. There VCP sits above VDDP + |VTH| at the top frequency, so the input switch, whose gate is at VDDP in that phase, conducts backwards. The channel current that ngspice gives for a kit MOSFET does not change sign with its direction, so pumpbench signs it by the two terminal voltages.
 
@@ -91,8 +100,8 @@ The analysis time of one ngspice transient on the schematic, as `rusage` reports
 
 | Bench | Simulated | Time points | Analysis s (tt, ss_cold, ff_hot) | ms a time point | s a pump cycle at tt |
 |---|---|---|---|---|---|
-| pump_alone | 8 µs | 41,300 to 41,400 | 19.8, 20.1, 20.8 | 0.48 to 0.50 | 0.22 |
-| pump_loop | 14 µs | 71,100 to 71,800 | 56.7, 56.7, 54.8 | 0.77 to 0.79 | 0.57 |
-| pump_start | 30 µs | 151,800 to 152,800 | 115.1, 111.7, 103.1 | 0.68 to 0.76 | about 0.54 |
+| pump_alone | 8 µs | 41,300 to 41,400 | 20.6, 19.6, 20.8 | 0.48 to 0.50 | 0.22 |
+| pump_loop | 14 µs | 71,100 to 71,800 | 57.6, 61.3, 54.7 | 0.77 to 0.85 | 0.58 |
+| pump_start | 30 µs | 151,800 to 152,800 | 126.0, 124.4, 116.8 | 0.77 to 0.83 | about 0.59 |
 
-The crossing took 54.0 s. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run on the same day.
+The crossing took 61.1 s. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run on the same day.
