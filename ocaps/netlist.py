@@ -50,6 +50,16 @@ def diffusion(w):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
+def one_finger(mosfet):
+    """A section drawn as a single instance, which must not ask for more fingers than that."""
+    if mosfet.fingers != 1:
+        raise NetlistError(
+            f"a {mosfet.device} of {mosfet.w} um by {mosfet.l} um is drawn as one instance, "
+            f"but its section asks for {mosfet.fingers} fingers"
+        )
+    return mosfet
+
+
 def environment(templates=TEMPLATES):
     env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(templates),
@@ -57,7 +67,7 @@ def environment(templates=TEMPLATES):
         keep_trailing_newline=True,
         autoescape=False,
     )
-    env.globals.update(resistor_length=resistor_length, mim_side=mim_side, diffusion=diffusion)
+    env.globals.update(resistor_length=resistor_length, mim_side=mim_side, diffusion=diffusion, one_finger=one_finger)
     return env
 
 

@@ -1,7 +1,8 @@
 {% macro fet(name, d, g, s, b, device, w, l) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ device }} w={{ w }} l={{ l }} {{ diffusion(w) }}
 {%- endmacro %}
-{% macro mos(name, d, g, s, b, m) -%}
+{% macro mos(name, d, g, s, b, m, repeated=false) -%}
+{%- set m = m if repeated else one_finger(m) -%}
 {{ fet(name, d, g, s, b, m.device, m.w, m.l) }}
 {%- endmacro %}
 {% macro res(name, a, b, body, r, parts=1) -%}

@@ -273,3 +273,14 @@ def test_resistor_length_against_ngspice(tmp_path):
         found = [line for line in output.splitlines() if line.startswith(f"r{index}_kohm = ")]
         assert len(found) == 1, output
         assert float(found[0].split("=")[1]) == pytest.approx(r_kohm, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize(("section", "cell"), [("pump_switch", "cpldo_pump"), ("mf1", "cpldo_string"), ("cco_bias", "cpldo_cco")])
+def test_fingers_of_a_single_instance_fail(section, cell, design_copy):
+    with pytest.raises(NetlistError, match=rf"{cell}\.spice\.j2: .* drawn as one instance, but its section asks for 2 fingers"):
+        netlist.render(load(design_copy((section, "fingers", "2"))), cell)
+
+
+def test_decap_fingers_are_repeated(design_copy):
+    text = netlist.render(load(design_copy(("decap", "fingers", "3"))), "cpldo_prereg")
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("XMCD_")] == ["XMCD_0", "XMCD_1", "XMCD_2"]
