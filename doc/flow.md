@@ -50,4 +50,4 @@ With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 
 
 `bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
 
-With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit ea7542c, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 522 s of wall time and 745 s of CPU on 2026-12-22. The tests took 77 s of it, and `make pump`, about 610 s of ngspice analysis time before the cco bench was added, took most of the rest.
+With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit 0848878, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 713 s of wall time and 1,016 s of CPU on 2026-12-22, well inside the 60 minutes. The tests took about 80 s of it, and `make pump` (pump_alone, pump_loop and pump_start at three corners, the crossing and the cco bench, about 700 s of ngspice analysis) took most of the rest. An earlier run of commit ea7542c, before the cco bench, took 522 s.
