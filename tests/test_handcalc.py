@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, DESIGN
-from ocaps import handcalc, netlist
+from ocaps import handcalc, netlist, sim
 from ocaps.design import load
 from ocaps.handcalc import HandcalcError
 
@@ -202,36 +202,12 @@ def test_missing_pdk_root(monkeypatch):
         handcalc.gate_capacitance(10.0, 0.5, 200)
 
 
-# the files that the sign-off header includes at tt
-MODEL_FILES = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
 # BSIM4v5 in ngspice has no lmlt or wmlt
 GEOMETRY = ("xl", "xw", "llc", "lwc", "lwlc", "wlc", "wwc", "wwlc", "lcf", "wcf", "pcf")
 
 
 def tt_header():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in MODEL_FILES:
-        path = combined / name
-        assert path.is_file(), f"{path} not found"
-        lines.append(f".include {path}")
-    lines.append(".temp 27")
-    return "\n".join(lines)
+    return sim.header("tt", 27)
 
 
 def ngspice(folder, deck):

@@ -605,13 +605,16 @@ Vtop top 0 1.8
 
 
 def test_garbled_raw(bench, tmp_path):
+    # kept as .txt, because raw files are never committed
+    garbled = tmp_path / "garbled.raw"
+    shutil.copy(STRESS / "garbled_raw.txt", garbled)
     noise = tmp_path / "noise.raw"
     noise.write_bytes(bytes(range(256)) * 8)
     empty = tmp_path / "empty.raw"
     empty.write_bytes(b"")
 
     with pytest.raises(StressError, match=r"garbled\.raw: not a readable ngspice raw file"):
-        stress.scan(STRESS / "garbled.raw", bench[1])
+        stress.scan(garbled, bench[1])
     with pytest.raises(StressError, match=r"noise\.raw: not a readable ngspice raw file"):
         stress.scan(noise, bench[1])
     with pytest.raises(StressError, match=r"empty\.raw: raw file is empty"):
