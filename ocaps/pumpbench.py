@@ -124,19 +124,16 @@ def figures(name, folder, netlist=None):
         out["vin_less_vddp_v"] = FOLLOW_AT_V - float(np.interp(follows[0], time, vddp))
         out["vcp_vout_max_v"] = float((vcp - vout).max())
 
+    # one scan of every device, with the pump's own junctions picked out of it
     whole = stress.scan(raw, netlist, window=(start, stop))
-    switches = stress.scan(raw, netlist, window=(start, stop), only=(f"{p}xpump",))
-    if name == "pump_start":
-        out["max_pair_v"] = whole.max_pair.volts
-    else:
-        out["max_pair_v"] = whole.max_pair_window.volts
-    out["max_forward_v"] = switches.max_forward_window.volts
-    out["max_forward_run_v"] = switches.max_forward.volts
-    worst = {
-        "max_pair_v": whole.max_pair if name == "pump_start" else whole.max_pair_window,
-        "max_forward_v": switches.max_forward_window,
-    }
-    return out, worst
+    pump_devices = {device.path for device in stress.select(whole.devices, (f"{p}xpump",), netlist)}
+    forward_window = stress.worst([peak for peak in whole.forward_window if peak.device in pump_devices])
+    forward_run = stress.worst([peak for peak in whole.forward if peak.device in pump_devices])
+    pair = whole.max_pair if name == "pump_start" else whole.max_pair_window
+    out["max_pair_v"] = pair.volts
+    out["max_forward_v"] = forward_window.volts
+    out["max_forward_run_v"] = forward_run.volts
+    return out, {"max_pair_v": pair, "max_forward_v": forward_window}
 
 
 def main(argv=None):

@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -211,15 +209,7 @@ def tt_header():
 
 
 def ngspice(folder, deck):
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120
-    )
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    return output
+    return sim.run(folder, deck, name="deck.sp")
 
 
 def printed(output, name):
