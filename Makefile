@@ -5,13 +5,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := designs/cpldo.toml
 SHELL := /bin/bash
 
-CELLS := cpldo_pass cpldo_prereg cpldo_cco cpldo_pump cpldo_string cpldo_pump_half
+CELLS := cpldo_pass cpldo_prereg cpldo_cco cpldo_pump cpldo_string cpldo_pump_half cpldo_amp cpldo_core cpldo
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain state test clean
 
 all: signoff
 
@@ -76,6 +76,16 @@ pump: netlist | venv
 	signoff sim signoff/cpldo.toml pump_loop --schematic --corner ss_cold --at vdd=1.98 --out $(PUMP)/crossing
 	signoff sim signoff/cpldo.toml cco --schematic --out $(PUMP)/cco
 	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing $(PUMP)/cco --out $(PUMP)/report.md
+
+# design-time AC loop gain of the amplifier with VCP held at the dc bench's settled values at 1 mA
+VCP_HELD := --vcp tt=2.142 --vcp ss_cold=2.296 --vcp ff_hot=1.914
+loopgain: netlist | venv
+	$(PY) -m ocaps.loopgain build/netlist/cpldo_core.spice $(VCP_HELD) --out build/regulator/loopgain
+
+# the settled state that the dc bench starts from, regenerated after every change of the regulator's netlist
+state: netlist | venv
+	signoff sim signoff/cpldo.toml settle --schematic --out build/state/sim
+	$(PY) -m ocaps.state build/state/sim --out benches/state/cpldo.ic
 
 test: venv
 	$(PY) -m pytest -q

@@ -24,7 +24,7 @@ Limits and mode changes
      - VDDP came from an nfet follower on VIN with its gate at VCP. At power-up VCP = 0 held VDDP at 0 and neither the CCO nor the pump could start, and that zero state was stable at every corner.
      - blocking
      - VDDP is made by a pre-regulator whose pfet_01v8_lvt pass device from VIN has its gate pulled down by default. VDDP follows VIN from the start of the ramp until the amplifier holds it at its set point (1.70 V in the plan, 1.50 V in the design point), which must happen before VIN passes 1.75 V at ff_hot.
-     - The start bench (benches/start.sp) at tt, ss_cold and ff_hot and the stress bench (benches/stress.sp) over the pre-regulator from t = 0, built with the regulator schematic (order of work, step 2). Not built, pending as unbuilt:row:startup and cpldo:spec:overstress. Start-up of the pump half from VIN = 0 in benches/pump_start.sp (`make pump` of 2026-12-22): the pump started at every corner, VDDP followed VIN to within 40 mV at VIN = 1.5 V, was 1.665 and 1.699 V when VIN passed 1.75 V at tt and ff_hot and peaked at 1.735 V. Met for the pump half.
+     - The start bench (benches/start.sp) in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23: the regulator starts on its own at tt, ss_cold and ff_hot, VOUT is within 24 mV of its final value when the ramp ends (startup_us 0) and ends at 1.2006, 1.2008 and 1.2007 V. The stress bench scans the pre-regulator from t = 0 with the rest of the regulator (largest pair of any device 1.794, 1.760 and 1.774 V). Met on the schematic. VOUT overshoots to 1.278 V at ff_hot during the ramp, pending as miss:start:ramp_overshoot.
    * - L2
      - With N = 2 from VDDP = 1.75 V at ff_hot, the middle flying node swings to nearly 3 VDDP and the second switch blocks about 2 VDDP less a drop, 2.2 V or more. VCP alone reaches 2.07 to 2.22 V with the drop across RG.
      - blocking
@@ -39,7 +39,7 @@ Limits and mode changes
      - NG rests at 1.77 V at ff_hot and 10 mA, rises further in the step and follows VCP during the ramp while M6 is off, which puts more than 1.8 V across a single M6 and across C2 to VSS, missed by a scan that starts after the ramp. At ss_cold NG reaches 1.89 V, more than at the fast corner on this branch.
      - serious
      - M6 is cascoded by M7, whose gate is at VOUT and which sits in deep n-well with its p-well at its source. C2 is two MIM capacitors in series with the midpoint held at VOUT, about 1 V each. The stress scan covers every MOSFET, resistor and capacitor from t = 0, and the crossing runs add ss, -40 °C at 1.98 V in.
-     - The stress bench (benches/stress.sp) from t = 0 at ff_hot, built with the regulator schematic (order of work, step 2), and the crossing run at ss, -40 °C and 1.98 V (order of work, step 8). Not built, pending as cpldo:spec:overstress and unbuilt:study:crossings.
+     - The stress bench (benches/stress.sp) from t = 0 with starts into 1 mA and into 10 mA and both load steps, in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23: largest pair of any device 1.774 V at ff_hot, and 1.794 V at tt and 1.760 V at ss_cold in the project's own row overstress_corners. M7 held at most 1.41 V, MUC 1.54 V, each half of C2 at most 0.99 V (ss_cold, start into 10 mA). Met on the schematic, the layout item pending as cpldo:spec:overstress. The crossing at ss, -40 °C and 1.98 V is given in doc/regulator.md, and the other crossings stay pending as unbuilt:study:crossings.
    * - L5
      - With r = 2 and the mirror diode shorted, the remaining diode clamps VCP at VOUT plus one diode drop at the full pump current, 1.9 to 2.5 V. No pair then exceeds 1.8 V and the overstress bench passes with the fault planted.
      - serious
@@ -112,7 +112,7 @@ The area (about 80,000 to 83,000 µm² without overlap) and the quiescent curren
      - At ff_hot VCP = 1.77 V + 12 to 15 µA × 30 kΩ = 2.13 to 2.22 V, which the VDDP follower, the top feedback diode and the upper pump switches each referenced to ground, and M6 with C2 held NG at 1.77 V at rest and about 1.81 V after the overshoot of the step. The nominal design therefore failed the overstress row, and diode_short_stress could not turn a pass into a fail.
      - blocking
      - The follower is removed (L1), the top of the string is MF1 with its n-well at VCP (O2), every nfet whose drain can exceed 1.8 V sits in deep n-well with its p-well at its source, and the pump switches take their gates from flying nodes and clocks within VDDP of their sources (L2). M6 is cascoded and C2 is split (L4). The model prints the worst pair of every device.
-     - The stress bench (benches/stress.sp) on the schematic at ff_hot against the model's table of device voltages (order of work, steps 2 and 3). Not built, pending as cpldo:spec:overstress.
+     - The stress bench on the schematic in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23: 1.774 V at ff_hot, in the oscillator of the pump half, and no amplifier device above 1.54 V. Met on the schematic, the layout item pending as cpldo:spec:overstress. The model's table of device voltages (order of work, step 3) is not built.
    * - B4
      - The budget took 11.2 s of CPU per run to read sky130.lib.spice and 50 to 62 ms per pump cycle with the 200-finger pass array, which put the psr bench (about 130 µs, 2,600 cycles at 20 MHz) at 141 to 172 s against 2 minutes. About 72 runs came to 76 to 98 CPU minutes against 100 before the extracted netlist grows.
      - serious
@@ -172,12 +172,12 @@ These cases were found in the plan and the specification after the fixes of the 
      - At ss_cold with a 10 mA load, X sits near 0 V until VOUT reaches 1.2 V while NG rises to 1.89 V, which puts 1.89 V across CM. The start bench ran at 1 mA only.
      - serious
      - CM is two MIM capacitors of twice its value in series, with the midpoint held at VOUT through at least 2 MΩ, which moved the crossover by less than 0.3 % and the phase by less than 0.3° in the linear loop model. The third review found at most about 1.2 V on each half in a 10 mA start at ss_cold. The stress bench starts into 10 mA as well as into 1 mA.
-     - The stress bench (benches/stress.sp) with both start loads at every corner, built with the regulator schematic (order of work, step 2). Not built, pending as miss:amplifier:cm_start_10ma.
+     - The stress bench with both start loads at every corner in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23: each half of CM held at most 0.67 V, at ss_cold in the start into 10 mA. Met on the schematic, and miss:amplifier:cm_start_10ma left the pending list.
    * - R2.3
      - The standing current of M6 falls as the load rises, because NG rises by the VGS difference of MP (157 mV at ff_hot). An iq taken at 10 mA can then pass while the current at 1 mA exceeds 150 µA.
      - serious
      - iq_ua is the larger of the values at 1 mA and at 10 mA, each averaged over whole CCO periods.
-     - The dc bench (benches/dc.sp) with a unit test of the larger-of-two rule in both orders, built with the regulator schematic and its measurements (order of work, step 2). Not built, pending as miss:dc:iq_both_loads and cpldo:spec:iq.
+     - The dc bench (benches/dc.sp) and ocaps.regbench in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23: iq_ua 121.0, 109.5 and 127.3 µA at tt, ss_cold and ff_hot, each the value at 1 mA, against 112.2, 103.6 and 114.0 µA at 10 mA. The larger-of-two rule is tested in both orders in tests/test_regulator_measure.py and tests/test_regbench.py, and iq at tt agreed within 0.3 % with a hand sum of branch currents (tests/test_regulator_hand.py). Met on the schematic, and miss:dc:iq_both_loads left the pending list.
 
 Third review
 ------------
@@ -207,12 +207,12 @@ The third review covered the fixes of R2.1 to R2.3 and the shorter length range 
      - About 75 runs at 90 s came to 112 CPU minutes against 100, before the second stress start and the second loop amplitude are added. On 2 cores that is about 71 minutes of CI against 60.
      - serious
      - An average of 70 CPU seconds a run for about 80 runs, with the dc bench (43 runs) near 40 s. Benches start from a committed settled state where they can, both stress starts share one run where the time allows, and CI is timed with its processes held to two cores.
-     - doc/flow.md records the time of .ci/run on two cores (52.3 s of wall time and 65.6 s of CPU, with the pass device as the only cell) and the CPU time of the pass bench. The run count and the CPU time of each regulator bench come with the benches and the extracted regulator (order of work, steps 2 and 5). Not built.
+     - doc/flow.md records the CPU time of one run of each regulator bench (dc 35 to 44 s, start 51 to 58 s, stress about 320 s for both transients), the run count and the time of the whole signoff run, and the time of .ci/run held to two cores. The dc bench starts from the committed state table benches/state/cpldo.ic, and both stress starts share one run.
    * - R3.4
      - The plan quoted 76 to 88° of phase margin for the first cut, but its own linear model with C2 as the series pair gave 58 to 65°, and the gate capacitance of M1 at FB took ff_hot to 56°.
      - serious
      - The figures are corrected, CM and RM are derived again with the poles of the first stage in the model, and the amplifier is designed for at least 60° in an AC run with VCP held before the loop bench exists.
-     - An AC run of the amplifier with VCP held at every corner and both loads, then the loop bench (benches/loop.sp), built with the regulator schematic (order of work, step 2). Not built, pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
+     - The AC run of cpldo_core with VCP held (`make loopgain` of 2026-12-23, with CR and the pump's output resistance at AC): 86.7 to 93.4° at every corner and both loads, lowest at ff_hot and 10 mA, after CM, RM and CF were derived again (doc/regulator.md). Met at design time. The loop bench is not built, pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
    * - R3.5
      - After ``meas tran vcp avg v(vcp)`` ngspice reads v(vcp) as the new scalar, and a study therefore compared junction voltages against the mean of VCP. The error there was at most 9 mV, but in a bench the same naming would compare against a constant without notice.
      - minor
@@ -285,3 +285,64 @@ One reviewer with the requirements and the plan reviewed the pump half as drawn,
      - VDDP is set at 1.50 V.
      - benches/pump_loop.sp with 20 µA (`make pump` of 2026-12-22): mean 1.546 V, peak 1.594 V at ff_hot. Not rerun with no load.
 
+
+
+Review of the amplifier
+-----------------------
+
+One reviewer with the requirements and the plan reviewed the error amplifier and the whole regulator schematic as first drawn, with the n-wells of both input pairs at VIN, MU's drive subtracting more than the pair's resting current and the AC run holding VCP ideally. The reviewer worked cases through it with hand calculations and ngspice runs of the reviewer's own (not kept in the repository). The rows give the figures the reviewer reported and the status after the changes, from `signoff sim signoff/cpldo.toml dc start stress --schematic` and `make loopgain` of 2026-12-23. The reviewer found sound: MU and its drive neither latch NG high nor fight M6 in the ramp or the steps, the bias starts without help, VOUT stays within 2.4 mV from 0.5 to 40 mA at DC with NG at most 2.01 V (ss_cold, 40 mA), vout_10ma and iq at every corner, every amplifier junction at or below 0.03 V forward, and MP as one nf = 200 instance against 200 fingers (equal phase margin and supply rejection to 0.01 dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or the reason for none
+     - Test or run and its status
+   * - A1
+     - M9 had its drain at VSS and its n-well at VIN, 1.980 V across the drain junction once VIN is 1.98 V, and M8's drain rested at 30 to 60 mV, 1.92 to 1.96 V. The stress bench at ff_hot read 1.98 V, and at tt the M9 pair sat at 1.80 V.
+     - blocking
+     - The n-wells of M1, M2, M8 and M9 are at their tails, M9 returns into an nfet diode, and the bias tail resistor lies on an n-well at VIN.
+     - The stress bench: 1.774 V at ff_hot, 1.794 V at tt and 1.760 V at ss_cold, none in the amplifier. Met on the schematic.
+   * - A2
+     - MU's drive was dead. The subtraction exceeded the pair's current by the unequal ratios of W 2 µm and W 8 µm mirrors in the kit model, so M11 carried nothing at rest and MU stayed at 2 to 3 µA in a 1 to 10 mA step. The step read 90, 69 and 146 mV of undershoot at tt, ss_cold and ff_hot, and MU gave at most 12 µA with VOUT 280 mV low.
+     - blocking
+     - Every ratio of the drive is built of repeated units, M9 is twice M8 so that M8 rests at a third of an 8 µA tail, just above the 2 µA subtraction, and M12 and MU mirror 2 and 5 to 1. MU rests at 5 to 11 µA and reaches 60 µA with the pair switched.
+     - A DC sweep of VOUT with NG and VCP held (2026-12-23, not kept): MU gave 7.2, 5.5 and 10.8 µA at rest and 34, 33 and 33 µA with VOUT 200 mV low at tt, ss_cold and ff_hot, about 0.13 mS of VOUT error. The gain is far below the 1 mS that the undershoot budget asks for, pending as miss:amplifier:pullup_gain, and the step bench is not built, pending as cpldo:spec:undershoot.
+   * - A3
+     - With the n-wells of the pairs at VIN the body effect moved the tail with VIN, and the gate capacitance of M1 and M8 carried it into FB behind 300 kΩ. With VCP held, VOUT/VIN read -47.3 dB at 10 kHz and -11.3 dB at 1 MHz at ff_hot and 10 mA, against -50 and -30 dB.
+     - blocking
+     - The n-wells of the pairs are at their tails (A1). The reviewer's check with that change read -75.7 dB and -37.4 dB at ff_hot and -73.7 dB and -43.2 dB at ss_cold.
+     - The psr bench is not built, pending as cpldo:spec:psr_10k and cpldo:spec:psr_1m. The reviewer's check was not repeated on the committed design.
+   * - A4
+     - With VCP held ideally the AC run overstated the phase margin. CR returns VCP to VOUT, so VCP follows VOUT at MHz, and with CR and the pump's output resistance the margin at ff_hot and 10 mA fell to 59.0 to 61.6°, below the 60° design target.
+     - serious
+     - The AC run holds VCP's level through 1 H, with the pump's output resistance (20 kΩ) and CR (20 pF) at AC.
+     - `make loopgain`: 86.7 to 93.4° at every corner and both loads with the drive's standing current. Met at design time, the loop bench pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
+   * - A5
+     - The stress bench costs 270 to 290 s of CPU a corner with a 0.2 ns largest step over two transients of 24 µs, about four times the average run, and writes about 0.9 GB of raw files a corner.
+     - serious
+     - The 0.2 ns step is kept, because the pump benches showed that the pairs at the clock edges depend on the step and the integration method. The average over all runs stays within 70 s.
+     - doc/flow.md gives the cost of each bench, the whole signoff run and CI on two cores.
+   * - A6
+     - VOUT overshoots to 1.262 V at ff_hot near 6.5 µs of the ramp, before the bias holds VREF across RB, and the start bench measured only from the end of the ramp.
+     - minor
+     - The start bench prints vout_peak_v, the highest VOUT of the run.
+     - The start bench: 1.208, 1.206 and 1.278 V at tt, ss_cold and ff_hot. Not met, pending as miss:start:ramp_overshoot.
+   * - A7
+     - The start into 10 mA ramped its load with time, so at ss_cold the regulator started into about 7 mA.
+     - minor
+     - The loads of the start and stress benches are the full current times tanh(VOUT/0.1 V) from t = 0.
+     - The stress and start benches as committed.
+   * - A8
+     - The bias sits 3.5 % low at ff_hot, with the top of RB at 0.579 V, a systematic offset of the bias amplifier.
+     - minor
+     - None. Every current of the amplifier scales with it, and no row depends on the absolute bias.
+     - Recorded here only.
+   * - A9
+     - benches/state/cpldo.ic picks its state by the supply alone, so a tt run at 1.98 V starts from the state of ff_hot.
+     - minor
+     - None. The state is only a start, and the settling test of the dc bench decides whether the window is settled.
+     - The settling test of ocaps.regbench, tested in tests/test_regbench.py.

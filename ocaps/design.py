@@ -15,6 +15,7 @@ MIN_LENGTH_UM = {
 MIN_WIDTH_UM = dict.fromkeys(MIN_LENGTH_UM, 0.42)
 
 RESISTOR = "res_xhigh_po"
+RESISTOR_MIN_WIDTH_UM = 0.35
 CAPACITOR = "cap_mim_m3_1"
 
 # device of every section
@@ -64,6 +65,24 @@ SECTION_DEVICES = {
     "r_prereg_bias": RESISTOR,
     "cc_prereg": CAPACITOR,
     "decap": "nfet_01v8",
+    "r_cmmid": RESISTOR,
+    "cf": CAPACITOR,
+    "r_bias": RESISTOR,
+    "r_bias_tail": RESISTOR,
+    "cb": CAPACITOR,
+    "bias_pair": "pfet_01v8_lvt",
+    "bias_mirror": "nfet_01v8",
+    "bias_follower": "nfet_01v8_lvt",
+    "bias_diode": "pfet_01v8_lvt",
+    "bias_sink": "nfet_01v8",
+    "drive_pair": "pfet_01v8_lvt",
+    "drive_reference": "pfet_01v8_lvt",
+    "drive_tail": "pfet_01v8_lvt",
+    "drive_subtract": "nfet_01v8",
+    "drive_diode": "nfet_01v8",
+    "drive_mirror": "nfet_01v8",
+    "mu_cascode": "nfet_01v8",
+    "mu_diode": "pfet_01v8_lvt",
 }
 
 # the pre-regulator divider compares VDDP with VREF
@@ -95,6 +114,7 @@ class Resistor:
     device: str
     r_kohm: float
     series: int = 1
+    w: float = RESISTOR_MIN_WIDTH_UM
 
 
 @dataclass(frozen=True)
@@ -164,6 +184,24 @@ class Design:
     r_prereg_bias: Resistor
     cc_prereg: Capacitor
     decap: Mosfet
+    r_cmmid: Resistor
+    cf: Capacitor
+    r_bias: Resistor
+    r_bias_tail: Resistor
+    cb: Capacitor
+    bias_pair: Mosfet
+    bias_mirror: Mosfet
+    bias_follower: Mosfet
+    bias_diode: Mosfet
+    bias_sink: Mosfet
+    drive_pair: Mosfet
+    drive_reference: Mosfet
+    drive_tail: Mosfet
+    drive_subtract: Mosfet
+    drive_diode: Mosfet
+    drive_mirror: Mosfet
+    mu_cascode: Mosfet
+    mu_diode: Mosfet
 
     def devices(self):
         return {name: getattr(self, name) for name in SECTION_DEVICES}
@@ -235,6 +273,10 @@ def _device(path, data, name):
 
     kind = DEVICE_CLASSES[expected]
     device = kind(**_read_table(path, data, name, kind))
+    if kind is Resistor and device.w < RESISTOR_MIN_WIDTH_UM:
+        raise DesignError(
+            path, f"{name}.w", f"{device.w} um is below the kit minimum of {RESISTOR_MIN_WIDTH_UM} um for {expected}"
+        )
     if kind is Mosfet:
         for key, value, minimum in (
             ("l", device.l, MIN_LENGTH_UM[expected]),

@@ -6,7 +6,17 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = ("cpldo_pass", "cpldo_prereg", "cpldo_cco", "cpldo_pump", "cpldo_string", "cpldo_pump_half")
+CELLS = (
+    "cpldo_pass",
+    "cpldo_prereg",
+    "cpldo_cco",
+    "cpldo_pump",
+    "cpldo_string",
+    "cpldo_pump_half",
+    "cpldo_amp",
+    "cpldo_core",
+    "cpldo",
+)
 
 # res_xhigh_po at its narrowest width, nominal sheet and head resistance of the kit's model at 25 C
 RESISTOR_WIDTH_UM = 0.35

@@ -5,8 +5,13 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ device }} w={{ w }}
 {%- set m = m if repeated else one_finger(m) -%}
 {{ fet(name, d, g, s, b, m.device, m.w, m.l) }}
 {%- endmacro %}
-{% macro res(name, a, b, body, r, parts=1) -%}
-XR{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__res_xhigh_po w=0.35 l={{ resistor_length(r / parts) }}
+{% macro units(name, d, g, s, b, m) -%}
+{%- for i in range(m.fingers) -%}
+{{ fet(name ~ "_" ~ i, d, g, s, b, m.device, m.w, m.l) }}{{ "\n" if not loop.last else "" }}
+{%- endfor -%}
+{%- endmacro %}
+{% macro res(name, a, b, body, r, parts=1, w=0.35) -%}
+XR{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__res_xhigh_po w={{ w }} l={{ resistor_length(r / parts, w) }}
 {%- endmacro %}
 {% macro cap(name, a, b, c) -%}
 XC{{ name }} {{ a }} {{ b }} sky130_fd_pr__cap_mim_m3_1 w={{ mim_side(c) }} l={{ mim_side(c) }}

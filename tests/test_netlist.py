@@ -254,14 +254,14 @@ op
 
 
 def test_resistor_length_against_ngspice(tmp_path):
-    """The drawn length for a given resistance, simulated at tt and 25 C with 0.1 V across."""
+    """The drawn length for a given resistance and width, simulated at tt and 25 C with 0.1 V across."""
     from ocaps import sim
 
-    values = (100.0, 150.0, 752.0, 2360.0)
+    values = ((100.0, 0.35), (150.0, 0.35), (752.0, 0.35), (2360.0, 0.35), (600.0, 0.7), (120.0, 1.5))
     lines, prints = [], []
-    for index, r_kohm in enumerate(values):
+    for index, (r_kohm, w) in enumerate(values):
         lines.append(f"v{index} a{index} 0 0.1")
-        lines.append(f"x{index} a{index} 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={netlist.resistor_length(r_kohm)}")
+        lines.append(f"x{index} a{index} 0 0 sky130_fd_pr__res_xhigh_po w={w} l={netlist.resistor_length(r_kohm, w)}")
         prints.append(f"print r{index}_kohm")
         lines.append("")
     control = "\n".join(f"let r{index}_kohm = -0.1 / i(v{index}) / 1e3" for index in range(len(values)))
@@ -269,7 +269,7 @@ def test_resistor_length_against_ngspice(tmp_path):
         header=sim.header("tt", 25), lines="\n".join(lines), prints=control + "\n" + "\n".join(prints)
     )
     output = sim.run(tmp_path, deck)
-    for index, r_kohm in enumerate(values):
+    for index, (r_kohm, w) in enumerate(values):
         found = [line for line in output.splitlines() if line.startswith(f"r{index}_kohm = ")]
         assert len(found) == 1, output
         assert float(found[0].split("=")[1]) == pytest.approx(r_kohm, rel=0.01, abs=0)
@@ -284,3 +284,75 @@ def test_fingers_of_a_single_instance_fail(section, cell, design_copy):
 def test_decap_fingers_are_repeated(design_copy):
     text = netlist.render(load(design_copy(("decap", "fingers", "3"))), "cpldo_prereg")
     assert [line.split()[0] for line in text.splitlines() if line.startswith("XMCD_")] == ["XMCD_0", "XMCD_1", "XMCD_2"]
+
+
+# the whole regulator
+
+OWN_CELLS = {"cpldo", "cpldo_core", "cpldo_amp", "cpldo_pump_half", "cpldo_prereg", "cpldo_cco", "cpldo_pump", "cpldo_string"}
+
+
+def test_regulator_holds_kit_devices_only():
+    text = netlist.render(load(DESIGN), "cpldo")
+    cells = instances(text)
+
+    assert cells["cpldo"]["ports"] == ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
+    assert set(cells) == OWN_CELLS
+    for cell in cells.values():
+        for name, device in cell["devices"].items():
+            assert name.startswith("X"), name
+            assert device["model"].startswith("sky130_fd_pr__") or device["model"] in OWN_CELLS, name
+    for line in text.splitlines():
+        assert not line.lower().startswith((".include", ".lib", ".model", ".param")), line
+
+
+def test_pass_device_is_one_instance_of_all_its_fingers():
+    core = instances(netlist.render(load(DESIGN), "cpldo_core"))["cpldo_core"]["devices"]
+
+    assert core["XMP"]["nodes"] == ["VIN", "ng", "VOUT", "VOUT"]
+    assert core["XMP"]["model"] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert (float(core["XMP"]["w"]), core["XMP"]["l"], core["XMP"]["nf"]) == (2000.0, "0.5", "200")
+    assert "m" not in core["XMP"]
+
+
+def test_amplifier_keeps_every_pair_within_its_wells():
+    amp = instances(netlist.render(load(DESIGN), "cpldo_amp"))["cpldo_amp"]["devices"]
+
+    # cascodes in their own p-wells, pull-up devices in n-wells at VCP
+    assert amp["XM7"]["nodes"] == ["NG", "VOUT", "s6", "s6"]
+    assert amp["XMUC"]["nodes"] == ["gu", "VOUT", "su", "su"]
+    assert [amp[f"XMU_{i}"]["nodes"] for i in range(5)] == [["NG", "gu", "VCP", "VCP"]] * 5
+    assert "XMU_5" not in amp
+    assert amp["XMUD"]["nodes"] == ["gu", "gu", "VCP", "VCP"]
+
+    # input pairs in n-wells at their tails, so a drain near VSS never holds VIN across its junction
+    for name, tail in (("XM1", "tail"), ("XM2", "tail"), ("XM8", "t8"), ("XM9_0", "t8"), ("XM9_1", "t8")):
+        assert amp[name]["nodes"][2:] == [tail, tail], name
+    assert amp["XRG"]["nodes"] == ["VCP", "NG", "VOUT"]
+    assert amp["XRBT"]["nodes"] == ["VIN", "bt", "VIN"]
+
+    # C2 and CM as two MIMs in series with the midpoint held at VOUT
+    assert amp["XC2_0"]["nodes"] == ["NG", "c2m_1"]
+    assert amp["XC2_1"]["nodes"] == ["c2m_1", "VSS"]
+    assert amp["XRC2M_1"]["nodes"][:2] == ["c2m_1", "VOUT"]
+    assert amp["XCM_0"]["nodes"] == ["NG", "cmm_1"]
+    assert amp["XCM_1"]["nodes"] == ["cmm_1", "xm"]
+    assert amp["XRCMM_1"]["nodes"][:2] == ["cmm_1", "VOUT"]
+    assert amp["XRM"]["nodes"][:2] == ["xm", "x"]
+    assert load(DESIGN).r_cmmid.r_kohm >= 2000.0
+
+
+def test_no_device_ties_vcp_or_ng_to_ground():
+    amp = instances(netlist.render(load(DESIGN), "cpldo_amp"))["cpldo_amp"]["devices"]
+    for name, device in amp.items():
+        nodes = device["nodes"]
+        if "VSS" in nodes[:2] or (len(nodes) == 4 and nodes[2] == "VSS"):
+            assert not {"VCP", "NG"} & set(nodes), name
+
+
+def test_ratios_of_the_drive_are_repeated_units(design_copy):
+    text = netlist.render(load(design_copy(("drive_mirror", "fingers", "3"), ("mu", "fingers", "7"))), "cpldo_amp")
+    amp = instances(text)["cpldo_amp"]["devices"]
+
+    assert sorted(name for name in amp if name.startswith("XM12_")) == ["XM12_0", "XM12_1", "XM12_2"]
+    assert len([name for name in amp if name.startswith("XMU_")]) == 7
+    assert all(" m=" not in line for line in text.splitlines())

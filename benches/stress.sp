@@ -1,0 +1,21 @@
+stress: VIN ramps into 1 mA and then into 10 mA, each followed by a load step to the other load and back, every node saved
+Xdut vin vout vout vref vss cpldo
+Vin vin 0 pwl(0 0 10u {vdd})
+Vref vref 0 0.6
+Vss vss 0 0
+.param first=1m second=10m
+* the start load once VOUT is up, because a fixed sink would pull the idle output below ground, and the last
+* point holds the load, because a pwl function in a B source extrapolates past its end
+Bload vout vss i=pwl(time, 0, {first}, 16u, {first}, 16.1u, {second}, 20u, {second}, 20.1u, {first}, 1, {first})*tanh(max(v(vout), 0)/0.1)
+.option method=gear
+.control
+tran 0.2n 24u
+write stress_1ma.raw
+alterparam first=10m
+alterparam second=1m
+reset
+tran 0.2n 24u
+write stress_10ma.raw
+rusage all
+.endc
+.end

@@ -1,0 +1,265 @@
+import argparse
+import os
+import sys
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+from ocaps.measure import pump, regulator, stress
+from ocaps.pumpbench import BenchError, read
+
+
+class Unsettled(BenchError):
+    def __init__(self, message, figure, drift_mv):
+        super().__init__(message)
+        self.figure = figure
+        self.drift_mv = drift_mv
+
+
+@dataclass(frozen=True)
+class Window:
+    label: str
+    start: float
+    stop: float
+
+
+@dataclass(frozen=True)
+class StressRun:
+    raw: str
+    label: str
+    start: float
+    stop: float
+
+
+BENCHES = ("dc", "start", "stress")
+
+VOUT = "v(vout)"
+VCP = "v(xdut.vcp)"
+VDDP = "v(xdut.xpump.vddp)"
+PHASE = "v(xdut.xpump.xcco.xa)"
+
+# steady windows of the dc bench at each load
+DC_WINDOWS = {
+    "1ma": Window("1 mA", 0.5e-6, 5e-6),
+    "10ma": Window("10 mA", 8e-6, 14e-6),
+}
+LOAD_STEP_MA = 9.0
+DC_MIN_CYCLES = 20
+VOUT_TOLERANCE_V = 1e-3
+VCP_TOLERANCE_V = 10e-3
+
+RAMP_END = 10e-6
+FINAL_WINDOW = Window("final", 28e-6, 30e-6)
+FINAL_MIN_CYCLES = 10
+FINAL_QUARTER = 2
+BAND_V = 0.024
+VIN_STEADY_V = 0.01
+
+# steady window of each transient of the stress deck
+STRESS_RUNS = {
+    "1ma": StressRun("stress_1ma.raw", "1 mA start", 13e-6, 16e-6),
+    "10ma": StressRun("stress_10ma.raw", "10 mA start", 13e-6, 16e-6),
+}
+
+
+@contextmanager
+def measuring(raw, figure):
+    """Name the raw file and figure in a failed measure, and keep the drift of a failed settling test."""
+    try:
+        yield
+    except pump.NotSettled as error:
+        raise Unsettled(f"{raw}: {figure}: {error}", figure, 1e3 * error.drift) from None
+    except pump.MeasureError as error:
+        raise BenchError(f"{raw}: {figure}: {error}") from None
+
+
+def window_end(raw, time, window):
+    """Stop of window, checked against the end of the run."""
+    # the last time point can fall short of the stop time by rounding
+    if time[-1] < window.stop * (1 - 1e-9):
+        raise BenchError(
+            f"{raw}: the run ends at {time[-1] * 1e6:.3f} us, "
+            f"before the {window.label} window ends at {window.stop * 1e6:.3f} us"
+        )
+    return min(window.stop, float(time[-1]))
+
+
+def clock_periods(raw, time, wave, window, stop, min_cycles, figure):
+    with measuring(raw, figure):
+        level = 0.5 * pump.mean(time, wave(VDDP), window.start, stop, name=VDDP)
+        return regulator.window(time, wave(PHASE), level, window.start, stop, min_cycles, PHASE)
+
+
+def dc_window(raw, time, wave, key, window):
+    stop = window_end(raw, time, window)
+    periods = clock_periods(raw, time, wave, window, stop, DC_MIN_CYCLES, f"f_cco_{key}_mhz")
+    first, last, cycles = periods
+    vout, vcp = wave(VOUT), wave(VCP)
+
+    with measuring(raw, f"drift_vout_{key}_mv"):
+        drift = regulator.settle(time, vout, periods, VOUT_TOLERANCE_V, VOUT)
+    with measuring(raw, f"drift_vcp_{key}_mv"):
+        regulator.settle(time, vcp, periods, VCP_TOLERANCE_V, VCP)
+
+    # VIN delivers the load and the quiescent current, and ngspice gives a delivering source a negative current
+    quiescent = -wave("i(vin)") - wave("i(vload)")
+    with measuring(raw, f"iq_{key}_ua"):
+        means = regulator.averages(time, {VOUT: vout, VCP: vcp, "quiescent current": quiescent}, periods)
+    with measuring(raw, "ripple_vout_mv"):
+        ripple_vout = pump.ripple(time, vout, first, last, name=VOUT)
+    with measuring(raw, "ripple_vcp_mv"):
+        ripple_vcp = pump.ripple(time, vcp, first, last, name=VCP)
+
+    return {
+        "vout": means[VOUT],
+        "vcp": means[VCP],
+        "iq_ua": 1e6 * means["quiescent current"],
+        "f_cco_mhz": cycles / (last - first) / 1e6,
+        "ripple_vout_mv": 1e3 * ripple_vout,
+        "ripple_vcp_mv": 1e3 * ripple_vcp,
+        "drift_vout_mv": 1e3 * drift,
+    }
+
+
+def dc_figures(folder, windows=None):
+    windows = windows or DC_WINDOWS
+    raw = Path(folder) / "dc.raw"
+    time, wave = read(raw)
+    light = dc_window(raw, time, wave, "1ma", windows["1ma"])
+    heavy = dc_window(raw, time, wave, "10ma", windows["10ma"])
+
+    def largest(figure):
+        with measuring(raw, figure):
+            return regulator.larger("1 mA", light[figure], "10 mA", heavy[figure], name=figure)
+
+    iq_load, iq = largest("iq_ua")
+    out = {
+        "vout_1ma": light["vout"],
+        "vout_10ma": heavy["vout"],
+        "iq_1ma_ua": light["iq_ua"],
+        "iq_10ma_ua": heavy["iq_ua"],
+        "iq_ua": iq,
+        "load_reg_mv_ma": 1e3 * (light["vout"] - heavy["vout"]) / LOAD_STEP_MA,
+        "ripple_vcp_mv": largest("ripple_vcp_mv")[1],
+        "ripple_vout_mv": largest("ripple_vout_mv")[1],
+        "f_cco_1ma_mhz": light["f_cco_mhz"],
+        "f_cco_10ma_mhz": heavy["f_cco_mhz"],
+        "f_cco_mhz": largest("f_cco_mhz")[1],
+        "vcp_1ma_v": light["vcp"],
+        "vcp_10ma_v": heavy["vcp"],
+        "drift_vout_1ma_mv": light["drift_vout_mv"],
+        "drift_vout_10ma_mv": heavy["drift_vout_mv"],
+    }
+    return out, [f"iq_ua is at {iq_load}"]
+
+
+def start_figures(folder, ramp_end=None, final=None, quarter=None):
+    ramp_end = RAMP_END if ramp_end is None else ramp_end
+    final = final or FINAL_WINDOW
+    quarter = quarter or FINAL_QUARTER
+    raw = Path(folder) / "start.raw"
+    time, wave = read(raw)
+    vin, vout = wave("v(vin)"), wave(VOUT)
+    stop = window_end(raw, time, final)
+    if final.start < ramp_end:
+        raise BenchError(
+            f"{raw}: vout_final_v: the final window starts at {final.start * 1e6:.3f} us, "
+            f"before the ramp ends at {ramp_end * 1e6:.3f} us"
+        )
+
+    # startup is counted from ramp_end, so a deck whose ramp runs longer would be judged too early
+    after = time >= ramp_end
+    swing = float(vin[after].max() - vin[after].min())
+    if swing > VIN_STEADY_V:
+        raise BenchError(
+            f"{raw}: startup_us: v(vin) still moves by {swing * 1e3:.3f} mV after the ramp end at "
+            f"{ramp_end * 1e6:.3f} us, more than {VIN_STEADY_V * 1e3:g} mV"
+        )
+
+    periods = clock_periods(raw, time, wave, final, stop, FINAL_MIN_CYCLES, "vout_final_v")
+    with measuring(raw, "drift_vout_final_mv"):
+        regulator.settle(time, vout, periods, VOUT_TOLERANCE_V, VOUT, least=quarter)
+    with measuring(raw, "vout_final_v"):
+        settled = regulator.averages(time, {VOUT: vout}, periods)[VOUT]
+    with measuring(raw, "startup_us"):
+        startup = regulator.startup(time, vout, ramp_end, settled, BAND_V, VOUT)
+    # the bias and the loop take over only part way up the ramp, so VOUT can overshoot before the ramp ends
+    highest = int(vout.argmax())
+    peak = {"startup_us": 1e6 * startup, "vout_final_v": settled, "vout_peak_v": float(vout[highest])}
+    return peak, [f"vout_peak_v is at {time[highest] * 1e6:.4f} us"]
+
+
+def stress_figures(folder, netlist=None, runs=None):
+    runs = runs or STRESS_RUNS
+    folder = Path(folder)
+    netlist = Path(netlist) if netlist else folder / "run.sp"
+    pairs, forward, forward_start = [], [], []
+    for run in runs.values():
+        try:
+            report = stress.scan(folder / run.raw, netlist, window=(run.start, run.stop))
+        except stress.StressError as error:
+            raise BenchError(f"max_pair_v, max_forward_v and max_forward_start_v of the {run.label}: {error}") from None
+        if report.max_forward is None:
+            raise BenchError(f"{netlist}: max_forward_v: no MOSFET in the deck, so no junction to judge")
+        pairs.append((report.max_pair, run))
+        forward.append((report.max_forward_window, run))
+        forward_start.append((report.max_forward, run))
+
+    out, lines = {}, []
+    for figure, found in (("max_pair_v", pairs), ("max_forward_v", forward), ("max_forward_start_v", forward_start)):
+        peak, run = worst(found)
+        out[figure] = peak.volts
+        lines.append(f"{figure} is at {stress.describe(peak)} in the {run.label} ({run.raw})")
+    return out, lines
+
+
+def worst(found):
+    """The largest peak of (peak, run) pairs and its run, the first on a tie."""
+    best = found[0]
+    for peak, run in found[1:]:
+        if peak.volts > best[0].volts:
+            best = (peak, run)
+    return best
+
+
+def figures(bench, folder, netlist=None):
+    if bench == "dc":
+        return dc_figures(folder)
+    if bench == "start":
+        return start_figures(folder)
+    if bench == "stress":
+        return stress_figures(folder, netlist)
+    raise BenchError(f"no bench {bench!r}, the benches are {', '.join(BENCHES)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ocaps.regbench", description="Figures of a regulator bench from its raw files and netlist."
+    )
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", type=Path, help="netlist of the run (default FOLDER/run.sp)")
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder (--folder or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        out, lines = figures(arguments.bench, folder, arguments.netlist)
+    except Unsettled as error:
+        print(f"{error.figure} = {error.drift_mv:.6g}")
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except (BenchError, pump.MeasureError, stress.StressError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}")
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+import re
+
+import numpy as np
+import pytest
+
+from conftest import DESIGN, ROOT
+from ocaps import design, netlist, regbench, sim
+from ocaps.measure import pump
+from ocaps.pumpbench import read
+
+BENCH = ROOT / "benches" / "dc.sp"
+STATE = ROOT / "benches" / "state" / "cpldo.ic"
+PHASE_LEVEL_V = 0.76
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    netlist.write(design.load(DESIGN), folder, cells=("cpldo", "cpldo_core", "cpldo_pump_half"))
+    return folder
+
+
+def bench_body(path):
+    """The element lines of a deck between its title and its control section."""
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(lines[: lines.index(".control")])
+
+
+@pytest.fixture(scope="module")
+def dc_run(cells, tmp_path_factory):
+    """The dc bench at tt as signoff runs it, with ngspice's own measures of the clock edges in the 10 mA window."""
+    folder = tmp_path_factory.mktemp("dc")
+    body = bench_body(BENCH).replace('"$ROOT/benches/state/cpldo.ic"', str(STATE))
+    control = BENCH.read_text().split(".control", 1)[1]
+    # the first and the 21st rising edge after 8 us, so 20 whole periods
+    measures = (
+        f"meas tran edge_first when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=1 td=8u\n"
+        f"meas tran edge_last when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=21 td=8u\n"
+    )
+    control = control.replace("write dc.raw\n", "write dc.raw\n" + measures)
+    deck = f"dc at tt\n{sim.header('tt', 27)}.param vdd=1.8\n.include {cells / 'cpldo.spice'}\n{body}\n.control{control}"
+    out = sim.run(folder, deck, timeout=900)
+    edges = {name: float(value) for name, value in re.findall(r"^(edge_first|edge_last)\s+=\s+(\S+)", out, re.M)}
+    figures, _ = regbench.dc_figures(folder)
+    return figures, edges
+
+
+def test_cco_frequency_agrees_with_ngspice_period_count(dc_run):
+    figures, edges = dc_run
+    counted = 20 / (edges["edge_last"] - edges["edge_first"]) / 1e6
+    print(f"f_cco bench {figures['f_cco_10ma_mhz']:.4f} MHz, ngspice count {counted:.4f} MHz")
+    assert figures["f_cco_10ma_mhz"] == pytest.approx(counted, rel=0.01)
+
+
+def test_iq_agrees_with_a_hand_sum_of_branch_currents(dc_run, cells, tmp_path):
+    figures, _ = dc_run
+    vcp = figures["vcp_1ma_v"]
+
+    # amplifier, pass device and divider from an operating point with VCP held
+    core = f"""core at tt
+{sim.header('tt', 27)}.include {cells / 'cpldo_core.spice'}
+Xdut vin vcp vout vout vref 0 cpldo_core
+Vin vin 0 1.8
+Vcp vcp 0 {vcp}
+Vref vref 0 0.6
+Iload vout 0 1m
+.nodeset v(vout)=1.2
+.control
+op
+let supply_core = -i(vin)
+let supply_pump = -i(vcp)
+print supply_core supply_pump
+.endc
+.end
+"""
+    out = sim.run(tmp_path / "core", core)
+    vin_core = float(re.search(r"supply_core = (\S+)", out).group(1))
+    vcp_current = float(re.search(r"supply_pump = (\S+)", out).group(1))
+
+    # the pump half alone from the same settled state, loaded by what the core draws from VCP
+    lines = [line for line in STATE.read_text().splitlines() if line.startswith(".ic v(xdut.xpump.")]
+    lines = [line.replace("v(xdut.xpump.", "v(xdut.") for line in lines]
+    pump_deck = f"""pump half at tt
+{sim.header('tt', 27)}.param vdd=1.8
+.include {cells / 'cpldo_pump_half.spice'}
+Xdut vin vref vcp vout 0 cpldo_pump_half
+Vin vin 0 1.8
+Vref vref 0 0.6
+Vout vout 0 1.2
+Iload vcp 0 {vcp_current}
+.ic v(vcp)={vcp}
+{chr(10).join(lines)}
+.option method=gear
+.control
+save v(xdut.vddp) v(xdut.xcco.xa) v(vcp) i(vin) i(vout)
+tran 1n 4u
+write pump.raw
+.endc
+.end
+"""
+    sim.run(tmp_path / "pump", pump_deck)
+    time, wave = read(tmp_path / "pump" / "pump.raw")
+    periods = pump.whole_periods(time, wave("v(xdut.xcco.xa)"), PHASE_LEVEL_V, 1e-6, 4e-6, 10)
+    vin_pump = -pump.mean(time, wave("i(vin)"), periods.first, periods.last)
+    # the string returns its current into VOUT, where it takes over part of the load from MP
+    string = pump.mean(time, wave("i(vout)"), periods.first, periods.last)
+
+    hand = 1e6 * (vin_core - 1e-3 + vin_pump - string)
+    print(f"iq hand {hand:.2f} uA (core {1e6 * (vin_core - 1e-3):.2f}, pump half {1e6 * vin_pump:.2f}, string {1e6 * string:.2f}, VCP load {1e6 * vcp_current:.2f}), bench {figures['iq_1ma_ua']:.2f} uA")
+    assert figures["iq_1ma_ua"] == pytest.approx(hand, rel=0.1)
+    # the pump's multiplication is the largest share, so a missing factor of two shows
+    assert 1e6 * vcp_current > 0.2 * figures["iq_1ma_ua"]

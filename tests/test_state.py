@@ -1,0 +1,139 @@
+import hashlib
+import re
+import shutil
+
+import pytest
+
+from conftest import CASES, DESIGN, ROOT
+from ocaps import design, netlist, sim, state
+from ocaps.state import StateError
+
+STATE = CASES / "state"
+TABLE = ROOT / "benches" / "state" / "cpldo.ic"
+LIMITS = ROOT / "signoff" / "cpldo.limits.toml"
+SUPPLIES = {"ss_cold": 1.62, "tt": 1.8, "ff_hot": 1.98}
+
+# a raw file per corner whose nodes end at known values
+SETTLE = """settle case
+Xdut vin vout sub
+Vin vin 0 {vdd}
+.subckt sub vin vout
+R1 vin vcp 1k
+R2 vcp vout 1k
+R3 vout 0 1k
+.ends
+.control
+tran 1n 10n
+write settle.raw
+.endc
+.end
+"""
+
+
+def settle_runs(tmp_path, supplies=SUPPLIES, deck=SETTLE):
+    for name, vdd in supplies.items():
+        folder = tmp_path / "spec" / "settle" / name
+        sim.run(folder, deck.replace("{vdd}", str(vdd)))
+    return tmp_path
+
+
+def evaluate(text, vdd, node, tmp_path):
+    """The value ngspice gives the .ic line of node at supply vdd."""
+    line = next(line for line in text.splitlines() if line.startswith(f".ic v({node})="))
+    expression = line.split("=", 1)[1]
+    deck = f"evaluate\n.param vdd={vdd}\nV1 a 0 {expression}\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    out = sim.run(tmp_path / f"evaluate_{vdd}", deck)
+    return float(re.search(r"v\(a\) = (\S+)", out).group(1))
+
+
+def test_corners_are_ordered_by_supply():
+    assert state.corners(LIMITS) == SUPPLIES
+
+
+def test_corners_refuse_a_shared_supply(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "a"\nvdd = 1.8\n[[corner]]\nname = "b"\nvdd = 1.81\n')
+    with pytest.raises(StateError, match="share a supply"):
+        state.corners(limits)
+
+
+def test_corners_refuse_a_missing_supply(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "a"\nvdd = 1.8\n[[corner]]\nname = "b"\n')
+    with pytest.raises(StateError, match="lacks a name or a supply"):
+        state.corners(limits)
+
+
+def test_each_supply_picks_its_own_corner(tmp_path):
+    values = {"ss_cold": 2.3, "tt": 2.2, "ff_hot": 1.9}
+    text = f".ic v(xdut.vcp)={state.choose(SUPPLIES, values)}\n"
+    for name, vdd in SUPPLIES.items():
+        assert evaluate(text, vdd, "xdut.vcp", tmp_path) == pytest.approx(values[name])
+    # just either side of the split between two corners
+    assert evaluate(text, 1.709, "xdut.vcp", tmp_path) == pytest.approx(2.3)
+    assert evaluate(text, 1.711, "xdut.vcp", tmp_path) == pytest.approx(2.2)
+
+
+def test_table_holds_the_last_values_of_every_node(tmp_path):
+    folder = settle_runs(tmp_path)
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    text = state.table(folder, LIMITS, net)
+    assert f"* netlist sha256 {hashlib.sha256(net.read_bytes()).hexdigest()}" in text
+    nodes = re.findall(r"^\.ic v\(([^)]+)\)", text, re.MULTILINE)
+    assert nodes == ["vout", "xdut.vcp"]
+    assert "v(vin)" not in text
+    for name, vdd in SUPPLIES.items():
+        assert evaluate(text, vdd, "vout", tmp_path) == pytest.approx(vdd / 3, rel=1e-5)
+        assert evaluate(text, vdd, "xdut.vcp", tmp_path) == pytest.approx(2 * vdd / 3, rel=1e-5)
+
+
+def test_missing_corner_run_fails(tmp_path):
+    folder = settle_runs(tmp_path, {"ss_cold": 1.62, "tt": 1.8})
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match="ff_hot/settle.raw: raw file not found"):
+        state.table(folder, LIMITS, net)
+
+
+def test_node_missing_at_one_corner_fails(tmp_path):
+    folder = settle_runs(tmp_path)
+    shutil.rmtree(folder / "spec" / "settle" / "tt")
+    sim.run(folder / "spec" / "settle" / "tt", SETTLE.replace("{vdd}", "1.8").replace("R2 vcp vout", "R2 vcp vmid 1\nR4 vmid vout"))
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match="lacks 1 node"):
+        state.table(folder, LIMITS, net)
+
+
+def test_raw_without_the_pump_output_fails(tmp_path):
+    folder = settle_runs(tmp_path, deck=SETTLE.replace("vcp", "vx"))
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match=r"no v\(vout\) or v\(xdut.vcp\)"):
+        state.table(folder, LIMITS, net)
+
+
+def test_garbled_raw_fails(tmp_path):
+    folder = settle_runs(tmp_path)
+    shutil.copy(CASES / "regbench" / "garbled_raw.txt", folder / "spec" / "settle" / "tt" / "settle.raw")
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match="tt/settle.raw"):
+        state.table(folder, LIMITS, net)
+
+
+def test_table_without_digest_fails(tmp_path):
+    table = tmp_path / "cpldo.ic"
+    table.write_text(".ic v(vout)=1.2\n")
+    with pytest.raises(StateError, match="no netlist digest"):
+        state.digest(table)
+
+
+def test_committed_table_belongs_to_the_design(tmp_path, monkeypatch):
+    """A state table made from another netlist must be regenerated with make state."""
+    # the netlist names its design file, so it is rendered from the same relative path as make netlist does
+    monkeypatch.chdir(ROOT)
+    netlist.write(design.load(DESIGN.relative_to(ROOT)), tmp_path, cells=("cpldo",))
+    digest = hashlib.sha256((tmp_path / "cpldo.spice").read_bytes()).hexdigest()
+    assert state.digest(TABLE) == digest

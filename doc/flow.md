@@ -9,6 +9,8 @@
 | sign-off | `signoff run signoff/cpldo.toml` | build/signoff/cpldo/report.json, spec/values.csv |
 | comparison | `signoff sim signoff/cpldo.toml pass --schematic`, then `ocaps compare-pass` | build/pass/compare.md |
 | cost | `make cost`, the transient of benches/pass_tran.sp with KLU and again with the default solver | build/cost/run.log, build/cost/sparse.out |
+| loop gain | `make loopgain`, `python -m ocaps.loopgain` on cpldo_core with VCP held at every corner and both loads | build/regulator/loopgain/loopgain.md |
+| state | `make state`, `signoff sim` of the settle bench, then `python -m ocaps.state` | benches/state/cpldo.ic (committed) |
 | pump | `make pump`, `signoff sim --schematic` of pump_alone, pump_loop and pump_start at the three corners, of pump_loop at ss, -40 °C with 1.98 V in and of cco, then `python -m ocaps.pumpreport` | build/pump/sim, build/pump/crossing, build/pump/cco, build/pump/report.md |
 
 `make signoff` ends by printing the last line of the signoff run again, after the comparison, so the verdict is the last thing it shows. `SIGNOFF PASS` is the only verdict that signs off. `SIGNOFF OPEN` exits 0, because every item that failed is on signoff/pending, so CI passes on it too and prints the pending list, then the verdict once more.
@@ -51,3 +53,18 @@ With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 
 `bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
 
 With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit 0848878, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 713 s of wall time and 1,016 s of CPU on 2026-12-22, well inside the 60 minutes. The tests took about 80 s of it, and `make pump` (pump_alone, pump_loop and pump_start at three corners, the crossing and the cco bench, about 700 s of ngspice analysis) took most of the rest. An earlier run of commit ea7542c, before the cco bench, took 522 s.
+
+## Cost of the regulator benches
+
+The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200 fingers) was timed by `rusage` in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23, eight runs side by side on the 8-core machine, one ngspice thread a run.
+
+| Bench | Runs in `signoff run` | Simulated time, largest step | Analysis time a run |
+|---|---:|---|---:|
+| dc | 43 (3 corners and 40 mismatch samples) | 14 µs, 1 ns | 35 to 44 s |
+| start | 3 | 30 µs, 1 ns | 51 to 58 s |
+| stress | 1 (ff_hot) and 3 for overstress_corners, which signoff shares | 2 × 24 µs, 0.2 ns | 307 to 327 s |
+| settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s |
+
+A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step, and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
+
+`make signoff` of 2026-12-23, with the dc, start and stress benches under `signoff run`, took 545 s of wall time and 41.5 minutes of CPU on the 8-core machine (GNU time), of which the spec step took 540 s. The 49 regulator runs average about 55 s of CPU, within the 70 s of the budget.
