@@ -312,16 +312,16 @@ def test_good_input_passes(name):
 @pytest.mark.parametrize(
     "case, message",
     [
-        ("short", r"v\(vout\): \d+ samples against \d+ time points"),
+        ("short", r"v\(vout\): time and v\(vout\) differ in length \(\d+ and \d+ samples\)"),
         ("one point", r"v\(vout\): 1 time points, too few for a waveform"),
         ("nan", r"v\(vout\) is nan at 1e-06 s"),
         ("inf", r"v\(vout\) is inf at 1e-06 s"),
         ("time nan", r"v\(vout\): time is nan at sample"),
-        ("repeated", r"v\(vout\): time does not increase at sample"),
-        ("reversed", r"v\(vout\): time does not increase at sample"),
-        ("text", r"v\(vout\): time must be a one-dimensional array of real numbers"),
-        ("complex", r"v\(vout\): samples must be a one-dimensional array of real numbers"),
-        ("matrix", r"v\(vout\): samples must be a one-dimensional array of real numbers, got .* shape \(2, \d+\)"),
+        ("repeated", r"v\(vout\): time is not strictly increasing at sample"),
+        ("reversed", r"v\(vout\): time is not strictly increasing at sample"),
+        ("text", r"v\(vout\): time is not an array of real numbers"),
+        ("complex", r"v\(vout\): v\(vout\) is not an array of real numbers"),
+        ("matrix", r"v\(vout\): v\(vout\) must be one-dimensional, got shape \(2, \d+\)"),
     ],
 )
 def test_bad_waveform(name, case, message):

@@ -33,7 +33,7 @@ def rising_edges(time, value, level, *, name="value"):
     waveform that only touches level gives no edge. Where samples sit exactly on
     level during the passage, the edge is placed at the first of them.
     """
-    time, value = _arrays(time, value, name)
+    time, value = arrays(time, value, name)
     level = _number(level, "level")
     _finite(time, value, 0, len(time) - 1, name)
     return _edges(time, value, level)
@@ -41,7 +41,7 @@ def rising_edges(time, value, level, *, name="value"):
 
 def whole_periods(time, value, level, start, stop, min_cycles=1, *, name="value"):
     """First and last rising edge in [start, stop] and the whole periods between them."""
-    time, value = _arrays(time, value, name)
+    time, value = arrays(time, value, name)
     level = _number(level, "level")
     min_cycles = _count(min_cycles, "min_cycles")
     low, high = _span(time, value, start, stop, name)
@@ -137,7 +137,8 @@ def settled(time, value, start, stop, period, tolerance, *, name="value"):
     return drift
 
 
-def _arrays(time, value, name):
+def arrays(time, value, name):
+    """time and value as float arrays of equal length, with time finite and strictly increasing."""
     time = _array(time, "time")
     value = _array(value, name)
     if len(time) == 0:
@@ -206,7 +207,7 @@ def _finite(time, value, low, high, name):
 
 def _window(time, value, start, stop, name):
     """Samples inside [start, stop] with the window ends interpolated and added."""
-    time, value = _arrays(time, value, name)
+    time, value = arrays(time, value, name)
     low, high = _span(time, value, start, stop, name)
     times = time[low : high + 1]
     values = value[low : high + 1]

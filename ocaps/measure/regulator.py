@@ -109,29 +109,12 @@ def startup(time, value, ramp_end, final, band, name):
 
 
 def _samples(time, value, name):
-    arrays = []
-    for label, data in (("time", time), ("samples", value)):
-        array = np.asarray(data)
-        if array.dtype.kind not in "biuf" or array.ndim != 1:
-            raise MeasureError(
-                f"{name}: {label} must be a one-dimensional array of real numbers, "
-                f"got dtype {array.dtype} and shape {array.shape}"
-            )
-        arrays.append(array.astype(float))
-    time, value = arrays
+    try:
+        time, value = pump.arrays(time, value, name)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
     if len(time) < 2:
         raise MeasureError(f"{name}: {len(time)} time points, too few for a waveform")
-    if len(value) != len(time):
-        raise MeasureError(f"{name}: {len(value)} samples against {len(time)} time points")
-    bad = np.flatnonzero(~np.isfinite(time))
-    if len(bad):
-        raise MeasureError(f"{name}: time is {time[bad[0]]} at sample {bad[0]}")
-    steps = np.flatnonzero(np.diff(time) <= 0)
-    if len(steps):
-        index = steps[0] + 1
-        raise MeasureError(
-            f"{name}: time does not increase at sample {index} ({time[index]:g} s after {time[index - 1]:g} s)"
-        )
     bad = np.flatnonzero(~np.isfinite(value))
     if len(bad):
         raise MeasureError(f"{name} is {value[bad[0]]} at {time[bad[0]]:g} s (sample {bad[0]})")
