@@ -47,7 +47,7 @@ The sign-off benches of the regulator are plain decks in benches/ that signoff r
 
 The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 5 µs at 1 mA and 8 to 14 µs at 10 mA. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 28 to 30 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground.
 
-The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. A corner crossing with an unusual supply starts from the state of the corner whose supply is nearest, and the settling test decides whether the window is settled.
+The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. A corner crossing with an unusual supply starts from the state of the corner whose supply is nearest, and the settling test decides whether the window is settled. The settle runs of 2026-12-23, averaged over the whole periods from 34 to 40 µs after the VIN ramp, gave VOUT of 1.20063, 1.20086 and 1.20078 V and iq of 120.99, 109.54 and 127.31 µA at tt, ss_cold and ff_hot, against 1.2006, 1.2008 and 1.2008 V and 120.97, 109.52 and 127.31 µA in the 1 mA window of the dc bench that starts from their state.
 
 ## Figures
 
