@@ -24,7 +24,7 @@ The cell cpldo is the whole regulator. An nfet_01v8_lvt source follower MP passe
 
 **Pass device and output.** MP is an nfet_01v8_lvt of 200 fingers of W 10 µm and L 0.5 µm with its p-well at VOUT. In cpldo_core it is one instance with nf = 200, which costs half the analysis time of 200 repeated fingers in a transient. Against the repeated fingers its gate-source voltage at 1 and 10 mA differed by at most 0.5 mV at the three corners and its gate capacitance at 10 mA was equal (5.98 pF at tt), while its drain junction capacitance to the p-well is 0.55 pF lower. CL is one 100 pF MIM from VOUT to VSS.
 
-**Divider.** R1 and R2 are 600 kΩ each (res_xhigh_po, W 0.7 µm), so the divider draws 1 µA. Their width is set by mismatch, because the kit gives res_xhigh_po a mismatch of 4.64 % over the square root of its area in µm², and at W 0.35 µm the divider alone gave VOUT a sigma of about 16 mV. CF, 0.3 pF of MIM across R1, cancels the pole that the gate capacitance of M1 makes with the 300 kΩ of the divider. Without CF the phase margin was about 42°.
+**Divider.** R1 and R2 are 600 kΩ each (res_xhigh_po, W 0.7 µm), so the divider draws 1 µA. Their width is set by mismatch, because the kit gives res_xhigh_po a mismatch of 4.64 % over the square root of its area in µm², and at W 0.35 µm and 120 kΩ that figure puts about 16 mV of sigma on VOUT from the divider alone, while the 40 samples of the dc bench gave 21 mV in all. CF, 0.3 pF of MIM across R1, cancels the pole that the gate capacitance of M1 makes with the 300 kΩ of the divider. Without CF the phase margin was about 42°.
 
 **Bias.** VREF across RB (600 kΩ) sets the reference current of 1 µA. A one-stage amplifier (pfet_01v8_lvt pair W 1 µm, L 4 µm, nfet mirror) holds the top of RB at VREF through the follower MB, an nfet_01v8_lvt in its own p-well at its source. The amplifier's tail is a 750 kΩ resistor from VIN on an n-well at VIN, so the bias needs no start-up circuit. The pfet diode MBP (W 2 µm, L 2 µm) mirrors the current into every pfet tail, and MBQ and the nfet diode MBN make the reference of the nfet sinks. Every ratio is built of repeated units of MBP or MBN.
 
