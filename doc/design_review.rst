@@ -207,7 +207,7 @@ The third review covered the fixes of R2.1 to R2.3 and the shorter length range 
      - About 75 runs at 90 s came to 112 CPU minutes against 100, before the second stress start and the second loop amplitude are added. On 2 cores that is about 71 minutes of CI against 60.
      - serious
      - An average of 70 CPU seconds a run for about 80 runs, with the dc bench (43 runs) near 40 s. Benches start from a committed settled state where they can, both stress starts share one run where the time allows, and CI is timed with its processes held to two cores.
-     - doc/flow.md records the CPU time of one run of each regulator bench (dc 35 to 44 s, start 51 to 58 s, stress about 320 s for both transients), the run count and the time of the whole signoff run, and the time of .ci/run held to two cores. The dc bench starts from the committed state table benches/state/cpldo.ic, and both stress starts share one run.
+     - doc/flow.md records the CPU time of one run of each regulator bench (dc 35 to 44 s, start 51 to 58 s, stress about 320 s for both transients), the run count and the time of the whole signoff run (545 s of wall time and 41.5 CPU minutes on 8 cores), and the time of .ci/run held to two cores (32 min 33 s on a clean clone of commit e9e5331). Met. The dc bench starts from the committed state table benches/state/cpldo.ic, and both stress starts share one run.
    * - R3.4
      - The plan quoted 76 to 88° of phase margin for the first cut, but its own linear model with C2 as the series pair gave 58 to 65°, and the gate capacitance of M1 at FB took ff_hot to 56°.
      - serious

@@ -68,3 +68,5 @@ The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200
 A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step, and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
 
 `make signoff` of 2026-12-23, with the dc, start and stress benches under `signoff run`, took 545 s of wall time and 41.5 minutes of CPU on the 8-core machine (GNU time), of which the spec step took 540 s. The 49 regulator runs average about 55 s of CPU, within the 70 s of the budget.
+
+`bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
