@@ -290,7 +290,7 @@ One reviewer with the requirements and the plan reviewed the pump half as drawn,
 Review of the amplifier
 -----------------------
 
-One reviewer with the requirements and the plan reviewed the error amplifier and the whole regulator schematic as first drawn, with the n-wells of both input pairs at VIN, MU's drive subtracting more than the pair's resting current and the AC run holding VCP ideally. The reviewer worked cases through it with hand calculations and ngspice runs of the reviewer's own (not kept in the repository). The rows give the figures the reviewer reported and the status after the changes, from `signoff sim signoff/cpldo.toml dc start stress --schematic` and `make loopgain` of 2026-12-23. The reviewer found sound: MU and its drive neither latch NG high nor fight M6 in the ramp or the steps, the bias starts without help, VOUT stays within 2.4 mV from 0.5 to 40 mA at DC with NG at most 2.01 V (ss_cold, 40 mA), vout_10ma and iq at every corner, every amplifier junction at or below 0.03 V forward, and MP as one nf = 200 instance against 200 fingers (equal phase margin and supply rejection to 0.01 dB).
+One reviewer with the requirements and the plan reviewed the error amplifier and the whole regulator schematic as first drawn, with the n-wells of both input pairs at VIN, MU's drive subtracting more than the pair's resting current and the AC run holding VCP ideally. The reviewer worked cases through it with hand calculations and ngspice runs of the reviewer's own (not kept in the repository). The rows give the figures the reviewer reported and the status after the changes, from `signoff sim signoff/cpldo.toml dc start stress --schematic` and `make loopgain` of 2026-12-23. The reviewer found sound: MU and its drive neither latch NG high nor fight M6 in the ramp or the steps, the bias starts without help, VOUT stays within 2.4 mV from 0.5 to 40 mA at DC with NG at most 2.01 V (ss_cold, 40 mA), vout_10ma and iq at every corner, every amplifier junction at or below 0.03 V forward, and MP as one nf = 200 instance against 200 fingers (equal phase margin and supply rejection to 0.01 dB). The reviewer did not run the start bench, the 40 mismatch samples, the stress bench at tt and at ss_cold with 1.62 V, or a start into a fixed 10 mA.
 
 .. list-table::
    :header-rows: 1
