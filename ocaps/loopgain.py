@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ocaps import sim
+from ocaps import limits, sim
 
 CELL = "cpldo_core"
 PORTS = ("VIN", "VCP", "VOUT", "SENSE", "VREF", "VSS")
@@ -30,20 +30,6 @@ AGREEMENT = 1e-3
 
 class LoopError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temp: float
-    vin: float
-
-
-CORNERS = {
-    "tt": Corner("tt", 27, 1.8),
-    "ss_cold": Corner("ss", -40, 1.62),
-    "ff_hot": Corner("ff", 125, 1.98),
-}
 
 
 class Crossing(NamedTuple):
@@ -195,12 +181,12 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 """
 
 
-def deck(netlist, corner, load_ma, vcp_v, pump_kohm=None, cr_pf=None):
+def deck(netlist, corner, load_ma, vcp_v, pump_kohm=None, cr_pf=None, limits_file=limits.LIMITS):
     """ngspice deck of the AC loop gain of cpldo_core with VCP held and the loop broken at SENSE."""
     pump_kohm = _positive(PUMP_KOHM if pump_kohm is None else pump_kohm, "pump output resistance")
     cr_pf = _positive(CR_PF if cr_pf is None else cr_pf, "CR")
     netlist = Path(netlist).resolve()
-    setting = _corner(corner)
+    setting = _corner(corner, limits_file)
     load_ma = _positive(load_ma, "load")
     vcp_v = _positive(vcp_v, "VCP")
     _check_cell(netlist)
@@ -209,7 +195,7 @@ def deck(netlist, corner, load_ma, vcp_v, pump_kohm=None, cr_pf=None):
         + sim.header(setting.process, setting.temp)
         + f".include {netlist}\n\n"
         + f"Xdut vin vcp vout sense vref 0 {CELL}\n"
-        + f"Vin vin 0 dc {setting.vin:g}\n"
+        + f"Vin vin 0 dc {setting.vdd:g}\n"
         # VCP's level comes through 1 H, so that at AC the pump is its output resistance and CR to VOUT
         + f"Vcp vcphold 0 dc {vcp_v:g}\n"
         + "Lhold vcphold vcp 1\n"
@@ -226,10 +212,19 @@ def deck(netlist, corner, load_ma, vcp_v, pump_kohm=None, cr_pf=None):
     )
 
 
-def _corner(corner):
-    if corner not in CORNERS:
-        raise LoopError(f"no corner {corner!r}, the corners are {', '.join(CORNERS)}")
-    return CORNERS[corner]
+def corners(limits_file=limits.LIMITS):
+    """The specification's corners, from its limits file."""
+    try:
+        return limits.corners(limits_file)
+    except limits.LimitsError as error:
+        raise LoopError(str(error)) from None
+
+
+def _corner(corner, limits_file):
+    found = corners(limits_file)
+    if corner not in found:
+        raise LoopError(f"no corner {corner!r}, the corners are {', '.join(found)}")
+    return found[corner]
 
 
 def _positive(number, label):
@@ -317,8 +312,8 @@ def measure(folder, text, name):
     return margins(data.frequency, data.loop, name=f"{folder / DATA} ({name})"), data
 
 
-def run(netlist, corner, load_ma, vcp_v, folder):
-    text = deck(netlist, corner, load_ma, vcp_v)
+def run(netlist, corner, load_ma, vcp_v, folder, limits_file=limits.LIMITS):
+    text = deck(netlist, corner, load_ma, vcp_v, limits_file=limits_file)
     found, data = measure(folder, text, f"{corner}, {load_ma:g} mA")
     return Result(
         corner=corner,
@@ -360,14 +355,14 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
-def _vcp_values(entries):
+def _vcp_values(entries, names):
     values = {}
     for entry in entries or ():
         corner, equals, value = entry.partition("=")
         if not equals:
             raise LoopError(f"--vcp {entry!r} is not CORNER=VOLTS")
-        if corner not in CORNERS:
-            raise LoopError(f"--vcp names no corner {corner!r}, the corners are {', '.join(CORNERS)}")
+        if corner not in names:
+            raise LoopError(f"--vcp names no corner {corner!r}, the corners are {', '.join(names)}")
         if corner in values:
             raise LoopError(f"--vcp gives {corner} twice")
         try:
@@ -375,7 +370,7 @@ def _vcp_values(entries):
         except ValueError:
             raise LoopError(f"--vcp {entry!r}: {value!r} is not a number") from None
         values[corner] = _positive(volts, f"--vcp of {corner}")
-    missing = [corner for corner in CORNERS if corner not in values]
+    missing = [corner for corner in names if corner not in values]
     if missing:
         raise LoopError(f"no --vcp for {', '.join(missing)}")
     return values
@@ -392,10 +387,12 @@ def main(argv=None):
     parser.add_argument("--load", action="append", type=float, metavar="MA", help="load current in mA (default 1 and 10)")
     parser.add_argument("--out", type=Path, required=True, help="folder of the runs and of loopgain.md")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time (default {JOBS})")
+    parser.add_argument("--limits", type=Path, default=limits.LIMITS, help="limits file that holds the corners")
     arguments = parser.parse_args(argv)
 
     try:
-        vcp = _vcp_values(arguments.vcp)
+        names = list(corners(arguments.limits))
+        vcp = _vcp_values(arguments.vcp, names)
         loads = [_positive(load, "--load") for load in arguments.load or LOADS_MA]
         if len(set(loads)) != len(loads):
             raise LoopError("--load gives a load twice")
@@ -414,12 +411,13 @@ def main(argv=None):
         print(f"error: {report} cannot be removed ({error})", file=sys.stderr)
         return 2
 
-    cases = [(corner, load) for corner in CORNERS for load in loads]
+    cases = [(corner, load) for corner in names for load in loads]
 
     def one(case):
         corner, load = case
         try:
-            return run(arguments.netlist, corner, load, vcp[corner], arguments.out / f"{corner}_{load:g}mA")
+            folder = arguments.out / f"{corner}_{load:g}mA"
+            return run(arguments.netlist, corner, load, vcp[corner], folder, arguments.limits)
         except (LoopError, sim.SimError) as error:
             return error
 

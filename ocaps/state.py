@@ -3,10 +3,11 @@ import hashlib
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from ocaps import limits as specification
 
 DEFAULT_LIMITS = Path("signoff/cpldo.limits.toml")
 DEFAULT_NETLIST = Path("build/netlist/cpldo.spice")
@@ -24,19 +25,10 @@ class StateError(Exception):
 
 def corners(limits):
     """Corner names and supplies of the specification, ordered by supply."""
-    limits = Path(limits)
     try:
-        data = tomllib.loads(limits.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise StateError(f"{limits}: file not found") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise StateError(f"{limits}: invalid TOML, {' '.join(str(error).split())}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        name, vdd = entry.get("name"), entry.get("vdd")
-        if not isinstance(name, str) or isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
-            raise StateError(f"{limits}: a [[corner]] entry lacks a name or a supply")
-        found[name] = float(vdd)
+        found = {name: corner.vdd for name, corner in specification.corners(limits).items()}
+    except specification.LimitsError as error:
+        raise StateError(str(error)) from None
     if len(found) < 2:
         raise StateError(f"{limits}: fewer than two corners")
     supplies = sorted(found.values())

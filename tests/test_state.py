@@ -52,15 +52,18 @@ def test_corners_are_ordered_by_supply():
 
 def test_corners_refuse_a_shared_supply(tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "a"\nvdd = 1.8\n[[corner]]\nname = "b"\nvdd = 1.81\n')
+    limits.write_text(
+        '[[corner]]\nname = "a"\nprocess = "tt"\ntemp = 27\nvdd = 1.8\n'
+        '[[corner]]\nname = "b"\nprocess = "tt"\ntemp = 27\nvdd = 1.81\n'
+    )
     with pytest.raises(StateError, match="share a supply"):
         state.corners(limits)
 
 
 def test_corners_refuse_a_missing_supply(tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "a"\nvdd = 1.8\n[[corner]]\nname = "b"\n')
-    with pytest.raises(StateError, match="lacks a name or a supply"):
+    limits.write_text('[[corner]]\nname = "a"\nprocess = "tt"\ntemp = 27\nvdd = 1.8\n[[corner]]\nname = "b"\n')
+    with pytest.raises(StateError, match="lacks a name, a process, a temperature or a supply"):
         state.corners(limits)
 
 
