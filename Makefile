@@ -11,7 +11,7 @@ PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain state test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain state step-held test clean
 
 all: signoff
 
@@ -78,11 +78,15 @@ pump: netlist | venv
 	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing $(PUMP)/cco --out $(PUMP)/report.md
 
 # design-time AC loop gain of the amplifier with VCP held at the dc bench's settled values at 1 mA
-VCP_HELD := --vcp tt=2.142 --vcp ss_cold=2.296 --vcp ff_hot=1.914
+VCP_HELD := --vcp tt=2.145 --vcp ss_cold=2.305 --vcp ff_hot=1.900
 loopgain: netlist | venv
 	$(PY) -m ocaps.loopgain build/netlist/cpldo_core.spice $(VCP_HELD) --out build/regulator/loopgain
 
-# the settled state that the dc bench starts from, regenerated after every change of the regulator's netlist
+# design-time step bench with VCP held at its settled mean, beside the sign-off step bench
+step-held: netlist | venv
+	signoff sim signoff/cpldo.toml step_held --schematic --out build/step_held
+
+# the settled state that the dc and step benches start from, regenerated after every change of the regulator's netlist
 state: netlist | venv
 	signoff sim signoff/cpldo.toml settle --schematic --out build/state/sim
 	$(PY) -m ocaps.state build/state/sim --out benches/state/cpldo.ic

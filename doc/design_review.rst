@@ -34,7 +34,7 @@ Limits and mode changes
      - The undershoot budget charged only C2 by 80 mV (0.8 pC), while NG must also carry the gate charge of MP (about 0.8 pC across 157 mV of VGS at ff_hot) and CM·Δ(NG - X), 1.6 to 1.9 pC within 100 ns. With 12 to 15 µA of pull-up through RG the first cut undershoots by 99 mV or more.
      - serious
      - The model keeps the whole charge budget. The second stage is push-pull, and the charge comes from VCP through the pull-up MU during the step instead of from standing current (B1 and C2).
-     - The charge into NG (q_ng_pc) from the step bench (benches/step.sp) at ff_hot and ss_cold, compared at one point with the model's charge budget (order of work, steps 2 and 3). Not built, pending as cpldo:spec:undershoot.
+     - The step bench (benches/step.sp) in `signoff run signoff/cpldo.toml` of 2026-12-23: q_ng_pc 0.99, 0.83 and 1.27 pC at tt, ss_cold and ff_hot, with undershoots of 50.2, 40.8 and 72.1 mV. At tt q_ng_pc (0.992 pC) agreed within 3 % with a hand budget of C2, the gate charge of MP and CM (1.025 pC) in tests/test_regulator_hand.py. Met on the schematic, the layout item pending as cpldo:spec:undershoot. The model's charge budget (order of work, step 3) is not built.
    * - L4
      - NG rests at 1.77 V at ff_hot and 10 mA, rises further in the step and follows VCP during the ramp while M6 is off, which puts more than 1.8 V across a single M6 and across C2 to VSS, missed by a scan that starts after the ramp. At ss_cold NG reaches 1.89 V, more than at the fast corner on this branch.
      - serious
@@ -72,12 +72,12 @@ Ordinary operation
      - A linear model of the first cut at 10 mA with VCP held gave psr_1m of -43.8 dB with C2 and -44.9 dB without it, and 61° against 89° of phase margin, because above the dominant pole M6 looks like a diode of about 315 µS at NG against 63 µS for C2 at 1 MHz. Removing C2 improved both rows, so c2_removed could not fail psr_1m.
      - serious
      - None for psr_1m, because no sound placement of C2 changes it (C1). C2 stays at NG, where it holds NG in the load step. The entry c2_removed is written as the specification states it and is expected to stay a listed miss with this analysis, while c2_removed_undershoot plants the same patch and fails spec:undershoot. psr_1m is met through the pump path, where VCP may follow VIN by at most about -12 dB at 1 MHz at ss_cold.
-     - An AC run with VCP held and the psr bench (benches/psr.sp), each with and without C2 at every corner, built with the regulator schematic (order of work, step 2), and both fault entries (order of work, step 5). Not built, pending as cpldo:spec:psr_1m and unbuilt:fault:c2_removed. The pending list has no key for c2_removed_undershoot.
+     - An AC run with VCP held and the psr benches (benches/psr_lf.sp and benches/psr_hf.sp), each with and without C2 at every corner, and the entry c2_removed. Not built, pending as cpldo:spec:psr_1m and unbuilt:fault:c2_removed. The entry c2_removed_undershoot (tests/faults/c2_removed.patch) is caught on the schematic in `signoff run signoff/cpldo.toml` of 2026-12-23: the planted copy undershoots by 86.4 mV at ff_hot (78.2 and 77.7 mV at tt and ss_cold), against 72.1 mV without the fault (doc/step.md).
    * - O4
      - Equation 10 with the first cut gave 0.2 to 0.39 V of ripple at VCP and 5.6 to 11 mV at VOUT, whose trough adds to an undershoot figure already near 80 mV. The CCO band of 2 to 20 MHz overlapped the loop tones, and a ripple line two bins from a 5 mV tone leaks 0.9 to 1.8 mV into it with a rectangular window, about 10 to 20° of phase error.
      - serious
      - A ripple budget of 5 mV at VOUT is carved out of the undershoot, with CR and the flying capacitors sized by equations 9 and 10. The dc bench prints the ripple at VCP and VOUT and the step bench its reading with no step. The loop bench uses a Hann window over three periods of the lowest tone, keeps its tones away from the measured CCO frequency and its harmonics, and repeats at two amplitudes.
-     - The step bench (benches/step.sp) at ff_hot and 10 mA with no step, printing the ripple and the undershoot reading, and the loop bench (benches/loop.sp) against an AC loop gain with VCP held at every corner and both loads, built with the regulator schematic (order of work, step 2). Not built, pending as unbuilt:model:pump_ripple, cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
+     - The step bench (benches/step.sp) in `signoff run signoff/cpldo.toml` of 2026-12-23 reads the undershoot figure with no step (noload_mv) as 2.7, 2.4 and 2.9 mV at tt, ss_cold and ff_hot, and with VCP held below 3 µV, so that share of the 72.1 mV at ff_hot is the pump ripple. The ripple at VOUT misses its 5 mV budget in the dc bench, pending as miss:dc:ripple_vout. The loop bench (benches/loop.sp) against an AC loop gain with VCP held is not built, pending as unbuilt:model:pump_ripple, cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
    * - O5
      - A linear drift D across one period leaks \|D\|/π into the 10 kHz bin, so 50 µV of drift alone reads as -50 dB on a 5 mV tone (limit 15.8 µV at VOUT), against -85.6 dB in the linear model, and a 20 mV move of VCP reads -48.5 dB. The drift can also cancel part of the tone and give a false pass.
      - serious
@@ -102,12 +102,12 @@ The area (about 80,000 to 83,000 µm² without overlap) and the quiescent curren
      - The 200 fingers of MP carry 4.8 pF of Cgs and Cgb to VOUT, and with an ideal pump at ff_hot the step read 73 mV of undershoot with M6 cut off at once, 108 mV with a 50 ns fall and 138 mV with 100 ns. Holding 80 mV took about 37 µA of standing M6 current, or 163 µA of quiescent current through a pump multiplication of 3.
      - blocking
      - The second stage is push-pull (C2), the pump multiplication is 2 (N = 1), and the optimiser sweeps L of MP to trade gate charge against output resistance. The model carries the charge and iq budgets with Cgs and Cgb of MP and the coupling of CM from X.
-     - doc/pass.md (section Gate capacitance against a hand calculation) gives Cgs and Cgb of MP at 10 mA as 5.4 pF at ff_hot and 5.5 to 5.6 pF at the other corners, about 12 % above the figure taken here, and tests/test_handcalc.py, which checks the simulated gate capacitance at tt against a hand calculation, passes. The step bench at ff_hot against the model's undershoot, and iq from the dc bench at 1 mA at ss_cold and ff_hot, come with the regulator schematic and the model (order of work, steps 2 and 3). Not built, pending as cpldo:spec:undershoot and cpldo:spec:iq.
+     - MP is now drawn at L 0.3 µm, where its gate capacitance at 10 mA is 3.87 to 3.97 pF over the corners (pass bench in `make compare` of 2026-12-23), and tests/test_handcalc.py, which checks the simulated gate capacitance at tt against a hand calculation, passes. In `signoff run signoff/cpldo.toml` of 2026-12-23 the step bench reads 50.2, 40.8 and 72.1 mV of undershoot at tt, ss_cold and ff_hot with the push-pull stage, and the dc bench 120.6, 108.3 and 131.3 µA of iq. Met on the schematic, the layout items pending as cpldo:spec:undershoot and cpldo:spec:iq. The model's undershoot (order of work, step 3) is not built.
    * - B2
      - The pump area of 5,000 µm² left at most 3.4 pF of reservoir, which by equation 10 gives 0.7 to 1.0 V of ripple at VCP and 9 to 18 mV at VOUT after a 336 kHz filter pole.
      - serious
      - As O4, with CR of 20 pF in the area budget and the total of the MIM capacitors stated.
-     - The dc bench (benches/dc.sp) at ff_hot, printing the ripple at VCP and VOUT against equation 10, and the step bench with the pump and with VCP held (order of work, steps 2 and 3). Not built, pending as unbuilt:model:pump_ripple.
+     - CR is now 40 pF. The step bench in `signoff run signoff/cpldo.toml` of 2026-12-23 and the held bench (benches/step_held.sp, `signoff sim signoff/cpldo.toml step_held --schematic` of 2026-12-23) read 50.2 against 48.2 mV at tt, 40.8 against 38.1 mV at ss_cold and 72.1 against 66.4 mV at ff_hot, so the pump's sag costs 2 to 6 mV. The dc bench prints the ripple at VCP and VOUT. The model of equation 10 against it (order of work, step 3) is not built, pending as unbuilt:model:pump_ripple.
    * - B3
      - At ff_hot VCP = 1.77 V + 12 to 15 µA × 30 kΩ = 2.13 to 2.22 V, which the VDDP follower, the top feedback diode and the upper pump switches each referenced to ground, and M6 with C2 held NG at 1.77 V at rest and about 1.81 V after the overshoot of the step. The nominal design therefore failed the overstress row, and diode_short_stress could not turn a pass into a fail.
      - blocking
@@ -137,12 +137,12 @@ The fixes were tried in an ngspice model of the loop with real MP, M6 and M7 at 
      - With C2 (40 pF) from a filter node F to VOUT and RN (13 kΩ) from F to NG, a 1 to 10 mA step at tt drove VOUT from 1.205 V to below 0 V within 200 ns, because F and NG followed VOUT down and VGS of MP could not rise. The small-signal model had shown 76 to 88° of margin, so only the transient reveals the fault.
      - blocking
      - C2 is back at NG to VSS, as in the reference design, built as two MIM capacitors in series for the voltage limit.
-     - The step bench (benches/step.sp) at every corner, built with the regulator schematic (order of work, step 2), and the fault c2_removed_undershoot (order of work, step 5). Not built, pending as cpldo:spec:undershoot. The pending list has no key for c2_removed_undershoot.
+     - The step bench (benches/step.sp) at every corner in `signoff run signoff/cpldo.toml` of 2026-12-23: VOUT recovers within 0.11 to 0.19 µs, and the undershoot is at most 72.1 mV. The fault c2_removed_undershoot is caught at ff_hot (86.4 mV). Met on the schematic, the layout item pending as cpldo:spec:undershoot.
    * - C2
      - With C2 at NG, RG of 20 kΩ and 15 to 25 µA of standing current, the step read 68 to 107 mV of undershoot at ss_cold and 106 to 150 mV at ff_hot, and a larger C2 made it worse. Removing C2 moved psr_1m by less than 1 dB, as O3 predicts, and raised the undershoot at tt from 91 to 107 mV.
      - blocking
      - A push-pull second stage with the pull-up MU from VCP. An ideal pull-up of 1 mA/V of VOUT error limited at 50 µA read 42 mV at ff_hot and 34 mV at ss_cold in the same transient. The drive of MU must reach about 1 mS within about 20 ns ("OCAPS architecture", section Loop).
-     - The step bench at ff_hot and ss_cold against the model's charge budget, and the stress bench over MU and its level shift (order of work, steps 2 and 3). Not built, pending as cpldo:spec:undershoot and cpldo:spec:overstress.
+     - The step bench in `signoff run signoff/cpldo.toml` of 2026-12-23: MU peaks at 21.3, 17.2 and 27.3 µA at tt, ss_cold and ff_hot, and the undershoot is 50.2, 40.8 and 72.1 mV. The drive reaches far less than 1 mS within 20 ns, and the row is met because NG needs less charge with C2 of 5 pF and MP at L 0.3 µm (doc/step.md, with the attempts). The stress bench in the same run covers MU and its level shift (largest pair of any device 1.771 V at ff_hot). Met on the schematic, the layout items pending as cpldo:spec:undershoot and cpldo:spec:overstress. The model's charge budget (order of work, step 3) is not built.
    * - C3
      - The pump alone with pfet_01v8 switches (W 10 µm, L 0.15 µm), ideal 12 MHz clocks and 20 µA of load gave VCP of 2.51 V at ss_cold with VDDP at 1.55 V and 4 pF flying capacitors, and only 2.04 V with 2 pF. The pair between the two flying nodes reached 1.70 V at ff_hot and 1.81 V at tt with VDDP at 1.70 V, because the low node dips below VDDP at the clock edge.
      - serious (little margin on the flying-node pair)

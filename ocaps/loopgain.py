@@ -11,16 +11,16 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ocaps import limits, sim
+from ocaps import design, limits, sim
 
 CELL = "cpldo_core"
 PORTS = ("VIN", "VCP", "VOUT", "SENSE", "VREF", "VSS")
 VREF_V = 0.6
 LOADS_MA = (1.0, 10.0)
 JOBS = 2
-# output resistance of the pump, 1/(2 f Cfly) at 6 MHz with 4 pF, and its reservoir CR
+# output resistance of the pump, 1/(2 f Cfly) at 6 MHz with 4 pF; its reservoir CR comes from the design point
 PUMP_KOHM = 20.0
-CR_PF = 20.0
+DESIGN = Path("designs/cpldo.toml")
 MIN_POINTS = 10
 DATA = "loopgain.txt"
 COLUMNS = ("frequency", "loop_re", "loop_im", "out_re", "out_im", "out_dc")
@@ -181,10 +181,10 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 """
 
 
-def deck(netlist, corner, load_ma, vcp_v, pump_kohm=None, cr_pf=None, limits_file=limits.LIMITS):
+def deck(netlist, corner, load_ma, vcp_v, cr_pf, pump_kohm=None, limits_file=limits.LIMITS):
     """ngspice deck of the AC loop gain of cpldo_core with VCP held and the loop broken at SENSE."""
     pump_kohm = _positive(PUMP_KOHM if pump_kohm is None else pump_kohm, "pump output resistance")
-    cr_pf = _positive(CR_PF if cr_pf is None else cr_pf, "CR")
+    cr_pf = _positive(cr_pf, "CR")
     netlist = Path(netlist).resolve()
     setting = _corner(corner, limits_file)
     load_ma = _positive(load_ma, "load")
@@ -312,8 +312,8 @@ def measure(folder, text, name):
     return margins(data.frequency, data.loop, name=f"{folder / DATA} ({name})"), data
 
 
-def run(netlist, corner, load_ma, vcp_v, folder, limits_file=limits.LIMITS):
-    text = deck(netlist, corner, load_ma, vcp_v, limits_file=limits_file)
+def run(netlist, corner, load_ma, vcp_v, folder, cr_pf, limits_file=limits.LIMITS):
+    text = deck(netlist, corner, load_ma, vcp_v, cr_pf, limits_file=limits_file)
     found, data = measure(folder, text, f"{corner}, {load_ma:g} mA")
     return Result(
         corner=corner,
@@ -388,8 +388,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="folder of the runs and of loopgain.md")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time (default {JOBS})")
     parser.add_argument("--limits", type=Path, default=limits.LIMITS, help="limits file that holds the corners")
+    parser.add_argument("--design", type=Path, default=DESIGN, help=f"design point that gives CR (default {DESIGN})")
     arguments = parser.parse_args(argv)
 
+    try:
+        cr_pf = design.load(arguments.design).cr.c_pf
+    except design.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     try:
         names = list(corners(arguments.limits))
         vcp = _vcp_values(arguments.vcp, names)
@@ -417,7 +423,7 @@ def main(argv=None):
         corner, load = case
         try:
             folder = arguments.out / f"{corner}_{load:g}mA"
-            return run(arguments.netlist, corner, load, vcp[corner], folder, arguments.limits)
+            return run(arguments.netlist, corner, load, vcp[corner], folder, cr_pf, arguments.limits)
         except (LoopError, sim.SimError) as error:
             return error
 

@@ -1,9 +1,12 @@
 import argparse
 import os
+import re
 import sys
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from ocaps.measure import pump, regulator, stress
 from ocaps.pumpbench import BenchError, read
@@ -31,12 +34,20 @@ class StressRun:
     stop: float
 
 
-BENCHES = ("dc", "start", "stress")
+BENCHES = ("dc", "start", "stress", "step")
 
 VOUT = "v(vout)"
 VCP = "v(xdut.vcp)"
 VDDP = "v(xdut.xpump.vddp)"
 PHASE = "v(xdut.xpump.xcco.xa)"
+NG = "v(xdut.xcore.ng)"
+S6 = "v(xdut.xcore.xamp.s6)"
+LOAD = "i(vload)"
+RG_CURRENT = "i(@r.xdut.xcore.xamp.xrg.rend2[i])"
+M7_CURRENT = "i(@m.xdut.xcore.xamp.xm7.msky130_fd_pr__nfet_01v8[id])"
+MU_CURRENT = "i(@m.xdut.xcore.xamp.{unit}.msky130_fd_pr__pfet_01v8_lvt[id])"
+AMP_CELL = "cpldo_amp"
+MU_UNIT = re.compile(r"xmu_\d+")
 
 # steady windows of the dc bench at each load
 DC_WINDOWS = {
@@ -54,6 +65,14 @@ FINAL_MIN_CYCLES = 10
 FINAL_QUARTER = 2
 BAND_V = 0.024
 VIN_STEADY_V = 0.01
+
+# load levels of the step bench, and its windows about the step start
+LOAD_BEFORE_A = 1e-3
+LOAD_AFTER_A = 10e-3
+STEP_BEFORE = 2e-6
+STEP_AFTER = 5e-6
+STEP_FINAL = Window("final", 7e-6, 8e-6)
+STEP_MIN_CYCLES = 4
 
 # steady window of each transient of the stress deck
 STRESS_RUNS = {
@@ -222,6 +241,84 @@ def worst(found):
     return best
 
 
+def pull_up_units(netlist):
+    """Instance names of the units of MU in the amplifier's subcircuit, in lower case and in netlist order."""
+    try:
+        cells = stress.Netlist(netlist)
+    except stress.StressError as error:
+        raise BenchError(f"q_ng_pc and mu_peak_ua: {error}") from None
+    amplifier = cells.subcircuits.get(AMP_CELL)
+    if amplifier is None:
+        raise BenchError(f"{netlist}: q_ng_pc and mu_peak_ua: no .subckt {AMP_CELL}")
+    units = [name for letter, name, *_ in amplifier.elements if letter == "x" and MU_UNIT.fullmatch(name)]
+    if not units:
+        raise BenchError(f"{netlist}: q_ng_pc and mu_peak_ua: no unit of MU (XMU_<k>) in .subckt {AMP_CELL}")
+    return units
+
+
+def step_figures(folder, netlist=None, before=None, after=None, final=None):
+    before = STEP_BEFORE if before is None else before
+    after = STEP_AFTER if after is None else after
+    final = final or STEP_FINAL
+    folder = Path(folder)
+    units = pull_up_units(Path(netlist) if netlist else folder / "cells.spice")
+
+    raw = folder / "step.raw"
+    time, wave = read(raw)
+    vout, vcp, ng = wave(VOUT), wave(VCP), wave(NG)
+    with measuring(raw, "undershoot_mv"):
+        step = regulator.step_start(time, wave(LOAD), LOAD_BEFORE_A, LOAD_AFTER_A, LOAD)
+        dip = regulator.undershoot(time, vout, step, before, after, VOUT)
+
+    noload = folder / "step_noload.raw"
+    quiet_time, quiet_wave = read(noload)
+    with measuring(noload, "noload_mv"):
+        regulator.no_step(quiet_time, quiet_wave(LOAD), LOAD_BEFORE_A, LOAD_AFTER_A, LOAD)
+        quiet = regulator.undershoot(quiet_time, quiet_wave(VOUT), step, before, after, VOUT)
+
+    stop = window_end(raw, time, final)
+    if final.start <= step:
+        raise BenchError(
+            f"{raw}: vout_final_v: the final window starts at {final.start * 1e6:.3f} us, "
+            f"before the step at {step * 1e6:.3f} us"
+        )
+    periods = clock_periods(raw, time, wave, final, stop, STEP_MIN_CYCLES, "vout_final_v")
+    with measuring(raw, "vout_final_v"):
+        settled = regulator.averages(time, {VOUT: vout}, periods)[VOUT]
+    with measuring(raw, "recovery_us"):
+        recovery = regulator.startup(time, vout, step, settled, BAND_V, VOUT)
+
+    # ngspice gives the BSIM4 drain current whichever terminal acts as the drain, so the sense comes from the nodes
+    pull_up = sum(wave(MU_CURRENT.format(unit=unit)) for unit in units) * np.sign(vcp - ng)
+    sink = wave(M7_CURRENT) * np.sign(ng - wave(S6))
+    into_ng = pull_up + wave(RG_CURRENT) - sink
+    # VOUT that never leaves the band recovers at the step, and an empty span holds no charge
+    charge = 0.0
+    if recovery > 0:
+        with measuring(raw, "q_ng_pc"):
+            charge = regulator.charge(time, into_ng, step, step + recovery, "current into NG")
+    with measuring(raw, "vcp_drop_mv"):
+        drop = regulator.undershoot(time, vcp, step, before, after, VCP)
+    with measuring(raw, "mu_peak_ua"):
+        peak = pump.peak(time, pull_up, step, step + after, name="current of MU into NG")
+
+    out = {
+        "undershoot_mv": 1e3 * dip.depth,
+        "undershoot_at_ns": 1e9 * (dip.time - step),
+        "noload_mv": 1e3 * quiet.depth,
+        "vout_final_v": settled,
+        "recovery_us": 1e6 * recovery,
+        "q_ng_pc": 1e12 * charge,
+        "vcp_drop_mv": 1e3 * drop.depth,
+        "mu_peak_ua": 1e6 * peak.value,
+    }
+    lines = [
+        f"the load step starts at {step * 1e6:.4f} us",
+        f"undershoot_mv is at {dip.time * 1e6:.4f} us, where v(vout) is {dip.lowest:.6f} V",
+    ]
+    return out, lines
+
+
 def figures(bench, folder, netlist=None):
     if bench == "dc":
         return dc_figures(folder)
@@ -229,6 +326,8 @@ def figures(bench, folder, netlist=None):
         return start_figures(folder)
     if bench == "stress":
         return stress_figures(folder, netlist)
+    if bench == "step":
+        return step_figures(folder, netlist)
     raise BenchError(f"no bench {bench!r}, the benches are {', '.join(BENCHES)}")
 
 
@@ -238,7 +337,9 @@ def main(argv=None):
     )
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", type=Path, help="netlist of the run (default FOLDER/run.sp)")
+    parser.add_argument(
+        "--netlist", type=Path, help="netlist of the run (default FOLDER/run.sp, for step FOLDER/cells.spice)"
+    )
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")

@@ -15,6 +15,8 @@ BENCH = "settle"
 RAW = "settle.raw"
 INSTANCE = "xdut."
 OUTPUT = "vout"
+HELD = "xdut.vcp"
+HELD_WINDOW = 2e-6
 NODE = re.compile(r"v\(([a-z0-9_.]+)\)")
 DIGEST = re.compile(r"^\* netlist sha256 ([0-9a-f]{64})$", re.MULTILINE)
 
@@ -49,8 +51,12 @@ def snapshot(raw):
         raise StateError(f"{raw}: raw file not found") from None
     except Exception as error:
         raise StateError(f"{raw}: cannot be read ({' '.join(str(error).split())})") from None
-    values = {}
+    time = None
+    values, held = {}, None
     for name in names:
+        if name.lower() == "time":
+            time = np.abs(np.real(np.asarray(data.get_wave(name), dtype=complex)))
+            continue
         match = NODE.fullmatch(name.lower())
         if not match:
             continue
@@ -65,9 +71,24 @@ def snapshot(raw):
         if len(wave) == 0 or not math.isfinite(wave[-1]):
             raise StateError(f"{raw}: {name} has no finite last value")
         values[node] = float(wave[-1])
-    if OUTPUT not in values or f"{INSTANCE}vcp" not in values:
-        raise StateError(f"{raw}: no v({OUTPUT}) or v({INSTANCE}vcp)")
-    return values
+        if node == HELD:
+            held = wave
+    if OUTPUT not in values or held is None:
+        raise StateError(f"{raw}: no v({OUTPUT}) or v({HELD})")
+    return values, settled_mean(raw, time, held)
+
+
+def settled_mean(raw, time, wave):
+    """Time mean of a node over the last HELD_WINDOW of the run, which design benches hold VCP at."""
+    if time is None or len(time) != len(wave) or len(time) < 2:
+        raise StateError(f"{raw}: no time vector that matches v({HELD})")
+    start = time[-1] - HELD_WINDOW
+    if start < time[0] or np.any(np.diff(time) < 0):
+        raise StateError(f"{raw}: the run is shorter than {HELD_WINDOW * 1e6:g} us or its time does not rise")
+    inside = time > start
+    grid = np.concatenate(([start], time[inside]))
+    samples = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
+    return float(np.trapezoid(samples, grid) / HELD_WINDOW)
 
 
 def choose(supplies, values):
@@ -88,7 +109,8 @@ def table(folder, limits, netlist):
     except FileNotFoundError:
         raise StateError(f"{netlist}: file not found") from None
 
-    states = {name: snapshot(Path(folder) / "spec" / BENCH / name / RAW) for name in supplies}
+    snapshots = {name: snapshot(Path(folder) / "spec" / BENCH / name / RAW) for name in supplies}
+    states = {name: values for name, (values, _) in snapshots.items()}
     nodes = sorted(set().union(*states.values()))
     for name, state in states.items():
         missing = [node for node in nodes if node not in state]
@@ -102,6 +124,9 @@ def table(folder, limits, netlist):
     ]
     for node in nodes:
         lines.append(f".ic v({node})={choose(supplies, {name: states[name][node] for name in supplies})}")
+    held = {name: mean for name, (_, mean) in snapshots.items()}
+    lines.append(f"* mean of v({HELD}) over the last {HELD_WINDOW * 1e6:g} us, for the design benches that hold it")
+    lines.append(f".param vcp_settled={choose(supplies, held)}")
     return "\n".join(lines) + "\n"
 
 
@@ -133,7 +158,7 @@ def main(argv=None):
         return 2
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text, encoding="utf-8")
-    print(f"{arguments.out}: {text.count(chr(10)) - 3} nodes")
+    print(f"{arguments.out}: {text.count('.ic ')} nodes")
     return 0
 
 

@@ -21,7 +21,7 @@ def test_real_design_loads():
     assert point.choice.pump_stages == 1
     assert point.choice.cco_stages == 5
     assert point.choice.cco_fmax_mhz == 12.0
-    assert point.mp == design.Mosfet("nfet_01v8_lvt", 10.0, 0.5, 200)
+    assert point.mp == design.Mosfet("nfet_01v8_lvt", 10.0, 0.3, 200)
     assert point.mf1.l == 0.35
     assert point.c2.series == 2
     assert point.cl.series == 1

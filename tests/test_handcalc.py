@@ -306,7 +306,7 @@ def pass_bench(tmp_path_factory):
     assert printed(output, "current_op") == pytest.approx(10e-3, rel=0.01, abs=0)
 
     expected = handcalc.gate_capacitance(point.mp.w, point.mp.l, point.mp.fingers)
-    assert expected.bin == f"{MODEL}.4"
+    assert expected.bin == f"{MODEL}.5"
     return output, expected
 
 
@@ -315,8 +315,8 @@ def test_simulated_gate_capacitance(pass_bench):
     simulated = printed(output, "cgate")
 
     # The hand figure leaves out Cgb, the charge-centroid cut of Cox (capmod 2) and the bias-dependent overlap
-    # (cgsl, cgdl), and takes 2/3 for Cgs although MP is in moderate inversion at 10 mA (VGS - VTH about 0.12 V).
-    # The low Cgs outweighs the rest here (ngspice 3.6 % below), so only cgsl and cgdl, 1.5 % of the total, can
+    # (cgsl, cgdl), and takes 2/3 for Cgs although MP is in moderate inversion at 10 mA (VGS - VTH about 0.08 V).
+    # The low Cgs outweighs the rest here (ngspice 2.3 % below), so only cgsl and cgdl, 2.3 % of the total, can
     # lift the simulation above the hand figure.
     ratio = simulated / expected.total
     assert 0.90 <= ratio <= 1.02, f"simulated {simulated / PICO:.3f} pF, hand {expected.total / PICO:.3f} pF"
@@ -326,7 +326,7 @@ def test_simulated_drain_overlap(pass_bench):
     output, expected = pass_bench
     simulated = printed(output, "cdrain")
 
-    # cgdl adds up to 9.7 % (8.6 % with the gate 30 mV above the drain) and the intrinsic Cgd of saturation 1.2 %,
+    # cgdl adds up to 9.7 % (8.6 % with the gate 25 mV above the drain) and the intrinsic Cgd of saturation 0.5 %,
     # so the simulation lies above the hand term
     ratio = simulated / expected.drain_overlap
     assert 1.0 <= ratio <= 1.15, f"simulated {simulated / PICO:.4f} pF, hand {expected.drain_overlap / PICO:.4f} pF"

@@ -240,5 +240,5 @@ def test_cli_prints_drop_only(tmp_path):
         capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout) == pytest.approx(1.78, rel=0.1)
+    assert float(result.stdout) == pytest.approx(1.54, rel=0.1)
     assert not (tmp_path / "pass.tcl").exists()

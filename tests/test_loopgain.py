@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import CASES, DESIGN
-from ocaps import cli, loopgain
+from ocaps import cli, design, loopgain
 from ocaps.loopgain import LoopError
 
 LOOPGAIN = CASES / "loopgain"
@@ -269,7 +269,7 @@ def test_deck(tmp_path):
     netlist = LOOPGAIN / "ports.spice"
     core = tmp_path / "core.spice"
     core.write_text(netlist.read_text().replace("VOUT VREF", "VOUT SENSE VREF"))
-    text = loopgain.deck(core, "ss_cold", 10, 2.366)
+    text = loopgain.deck(core, "ss_cold", 10, 2.366, 20.0)
     lines = text.splitlines()
 
     assert lines[0] == "* loop gain of cpldo_core at ss_cold, 10 mA, VCP 2.366 V"
@@ -307,13 +307,13 @@ def test_deck(tmp_path):
 )
 def test_deck_refuses(case, corner, message):
     with pytest.raises(LoopError, match=message):
-        loopgain.deck(LOOPGAIN / case, corner, 1, 2.18)
+        loopgain.deck(LOOPGAIN / case, corner, 1, 2.18, 20.0)
 
 
 @pytest.mark.parametrize("load, vcp", [(0, 2.18), (-1, 2.18), (1, math.nan), (1, True)])
 def test_deck_refuses_numbers(load, vcp):
     with pytest.raises(LoopError, match=r"must be a positive number"):
-        loopgain.deck(LOOPGAIN / "ports.spice", "tt", load, vcp)
+        loopgain.deck(LOOPGAIN / "ports.spice", "tt", load, vcp, 20.0)
 
 
 # a second simulation with a loop known in closed form
@@ -362,7 +362,7 @@ def test_stale_data_file_is_not_read(tmp_path):
 
 def test_failed_simulation_names_the_run(tmp_path):
     with pytest.raises(LoopError, match=r"^tt, 1 mA: .*run\.sp"):
-        loopgain.run(LOOPGAIN / "broken_core.spice", "tt", 1, 2.18, tmp_path)
+        loopgain.run(LOOPGAIN / "broken_core.spice", "tt", 1, 2.18, tmp_path, 20.0)
 
 
 # one run of cpldo_core
@@ -376,7 +376,7 @@ def core(tmp_path_factory):
 
 
 def test_core_at_tt(core, tmp_path):
-    result = loopgain.run(core, "tt", 1, 2.18, tmp_path / "tt_1mA")
+    result = loopgain.run(core, "tt", 1, 2.18, tmp_path / "tt_1mA", design.load(DESIGN).cr.c_pf)
     assert result.corner == "tt" and result.load_ma == 1
     assert math.isfinite(result.pm_deg) and 0 < result.pm_deg < 120
     assert abs(result.vout_v - 1.2) < 0.05
@@ -480,9 +480,25 @@ def test_deck_takes_its_corner_from_the_limits_file(tmp_path):
     own = tmp_path / "limits.toml"
     own.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 50\nvdd = 1.7\n')
 
-    lines = loopgain.deck(core, "tt", 1, 2.2, limits_file=own).splitlines()
+    lines = loopgain.deck(core, "tt", 1, 2.2, 20.0, limits_file=own).splitlines()
 
     assert "Vin vin 0 dc 1.7" in lines
     assert ".temp 50" in lines
     with pytest.raises(loopgain.LoopError, match="no corner 'ff_hot', the corners are tt"):
-        loopgain.deck(core, "ff_hot", 1, 2.2, limits_file=own)
+        loopgain.deck(core, "ff_hot", 1, 2.2, 20.0, limits_file=own)
+
+
+def test_cli_takes_cr_from_the_design(tmp_path, monkeypatch, design_copy):
+    run, _ = fake_run("tt_1ma.txt")
+    monkeypatch.setattr(loopgain.sim, "run", run)
+    point = design_copy(("cr", "c_pf", "33.0"))
+    argv = [str(LOOPGAIN / "broken_core.spice"), *VCP, "--load", "1", "--out", str(tmp_path), "--design", str(point)]
+    assert loopgain.main(argv) == 0
+    for corner in loopgain.corners():
+        assert "Creservoir vcp vout 33p" in (tmp_path / f"{corner}_1mA" / "run.sp").read_text().splitlines()
+
+
+def test_cli_refuses_a_missing_design(tmp_path, capsys):
+    argv = [str(LOOPGAIN / "broken_core.spice"), *VCP, "--out", str(tmp_path), "--design", str(tmp_path / "absent.toml")]
+    assert loopgain.main(argv) == 2
+    assert "absent.toml" in capsys.readouterr().err

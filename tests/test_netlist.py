@@ -46,7 +46,7 @@ def check_pass_cell(text, fingers, w, l):
 def test_pass_cell_of_real_design():
     text = netlist.render(load(DESIGN), "cpldo_pass")
 
-    check_pass_cell(text, fingers=200, w=10.0, l=0.5)
+    check_pass_cell(text, fingers=200, w=10.0, l=0.3)
     assert f"from {DESIGN}" in text.splitlines()[1]
     assert text.endswith(".ends cpldo_pass\n")
 
@@ -116,7 +116,7 @@ def test_module_writes_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     text = (tmp_path / "cpldo_pass.spice").read_text()
-    check_pass_cell(text, fingers=200, w=10.0, l=0.5)
+    check_pass_cell(text, fingers=200, w=10.0, l=0.3)
     assert "from designs/cpldo.toml" in text
 
 
@@ -310,7 +310,7 @@ def test_pass_device_is_one_instance_of_all_its_fingers():
 
     assert core["XMP"]["nodes"] == ["VIN", "ng", "VOUT", "VOUT"]
     assert core["XMP"]["model"] == "sky130_fd_pr__nfet_01v8_lvt"
-    assert (float(core["XMP"]["w"]), core["XMP"]["l"], core["XMP"]["nf"]) == (2000.0, "0.5", "200")
+    assert (float(core["XMP"]["w"]), core["XMP"]["l"], core["XMP"]["nf"]) == (2000.0, "0.3", "200")
     assert "m" not in core["XMP"]
 
 
@@ -325,8 +325,11 @@ def test_amplifier_keeps_every_pair_within_its_wells():
     assert amp["XMUD"]["nodes"] == ["gu", "gu", "VCP", "VCP"]
 
     # input pairs in n-wells at their tails, so a drain near VSS never holds VIN across its junction
-    for name, tail in (("XM1", "tail"), ("XM2", "tail"), ("XM8", "t8"), ("XM9_0", "t8"), ("XM9_1", "t8")):
-        assert amp[name]["nodes"][2:] == [tail, tail], name
+    for name in ("XM1", "XM2"):
+        assert amp[name]["nodes"][2:] == ["tail", "tail"], name
+    assert [amp[f"XM8_{i}"]["nodes"] for i in range(2)] == [["d8", "fb", "t8", "t8"]] * 2
+    assert [amp[f"XM9_{i}"]["nodes"] for i in range(5)] == [["d9", "VREF", "t8", "t8"]] * 5
+    assert "XM8" not in amp and "XM8_2" not in amp and "XM9_5" not in amp
     assert amp["XRG"]["nodes"] == ["VCP", "NG", "VOUT"]
     assert amp["XRBT"]["nodes"] == ["VIN", "bt", "VIN"]
 

@@ -1,11 +1,12 @@
 import re
+import shutil
 
 import numpy as np
 import pytest
 
 from conftest import DESIGN, ROOT
-from ocaps import design, netlist, regbench, sim
-from ocaps.measure import pump
+from ocaps import design, handcalc, netlist, regbench, sim
+from ocaps.measure import pump, regulator
 from ocaps.pumpbench import read
 
 BENCH = ROOT / "benches" / "dc.sp"
@@ -42,18 +43,18 @@ def dc_run(cells, tmp_path_factory):
     out = sim.run(folder, deck, timeout=900)
     edges = {name: float(value) for name, value in re.findall(r"^(edge_first|edge_last)\s+=\s+(\S+)", out, re.M)}
     figures, _ = regbench.dc_figures(folder)
-    return figures, edges
+    return figures, edges, folder
 
 
 def test_cco_frequency_agrees_with_ngspice_period_count(dc_run):
-    figures, edges = dc_run
+    figures, edges, _ = dc_run
     counted = 20 / (edges["edge_last"] - edges["edge_first"]) / 1e6
     print(f"f_cco bench {figures['f_cco_10ma_mhz']:.4f} MHz, ngspice count {counted:.4f} MHz")
     assert figures["f_cco_10ma_mhz"] == pytest.approx(counted, rel=0.01)
 
 
 def test_iq_agrees_with_a_hand_sum_of_branch_currents(dc_run, cells, tmp_path):
-    figures, _ = dc_run
+    figures, _, _ = dc_run
     vcp = figures["vcp_1ma_v"]
 
     # amplifier, pass device and divider from an operating point with VCP held
@@ -110,3 +111,60 @@ write pump.raw
     assert figures["iq_1ma_ua"] == pytest.approx(hand, rel=0.1)
     # the pump's multiplication is the largest share, so a missing factor of two shows
     assert 1e6 * vcp_current > 0.2 * figures["iq_1ma_ua"]
+
+
+STEP_BENCH = ROOT / "benches" / "step.sp"
+
+
+@pytest.fixture(scope="module")
+def step_run(cells, tmp_path_factory):
+    """The step bench at tt as signoff runs it, with X saved beside the bench's own vectors."""
+    folder = tmp_path_factory.mktemp("step")
+    body = bench_body(STEP_BENCH).replace('"$ROOT/benches/state/cpldo.ic"', str(STATE))
+    control = STEP_BENCH.read_text().split(".control", 1)[1]
+    control = control.replace("save v(vout) ", "save v(vout) v(xdut.xcore.xamp.x) ", 1)
+    deck = f"step at tt\n{sim.header('tt', 27)}.param vdd=1.8\n.include {cells / 'cpldo.spice'}\n{body}\n.control{control}"
+    sim.run(folder, deck, timeout=900)
+    shutil.copy(cells / "cpldo.spice", folder / "cells.spice")
+    figures, _ = regbench.step_figures(folder)
+    return folder, figures
+
+
+def test_charge_into_ng_agrees_with_a_hand_charge_budget(step_run):
+    folder, figures = step_run
+    point = design.load(DESIGN)
+    time, wave = read(folder / "step.raw")
+    step = regulator.step_start(time, wave("i(vload)"), 1e-3, 10e-3, "i(vload)")
+    end = step + 1e-6 * figures["recovery_us"]
+
+    def change(name):
+        return float(np.interp(end, time, wave(name)) - np.interp(step, time, wave(name)))
+
+    ng, vout, x = change("v(xdut.xcore.ng)"), change("v(vout)"), change("v(xdut.xcore.xamp.x)")
+    # within the step the midpoints of C2 and CM hold their charge, so each pair acts as its series value
+    c2 = 1e-12 * point.c2.c_pf / point.c2.series
+    cm = 1e-12 * point.cm.c_pf / point.cm.series
+    gate = handcalc.gate_capacitance(point.mp.w, point.mp.l, point.mp.fingers)
+    to_source = gate.total - gate.drain_overlap
+    hand = c2 * ng + to_source * (ng - vout) + gate.drain_overlap * ng + cm * (ng - x)
+    print(
+        f"q_ng hand {1e12 * hand:.3f} pC (C2 {1e12 * c2 * ng:.3f}, gate {1e12 * (to_source * (ng - vout) + gate.drain_overlap * ng):.3f}, "
+        f"CM {1e12 * cm * (ng - x):.3f}), bench {figures['q_ng_pc']:.3f} pC over {figures['recovery_us']:.3f} us"
+    )
+    assert hand > 0
+    assert 1 / 1.5 < figures["q_ng_pc"] / (1e12 * hand) < 1.5
+
+
+def test_no_step_reading_agrees_with_the_ripple_of_the_dc_bench(step_run, dc_run):
+    _, figures = step_run
+    folder = dc_run[2]
+    time, wave = read(folder / "dc.raw")
+    window = regbench.DC_WINDOWS["1ma"]
+    light = regbench.dc_window(folder / "dc.raw", time, wave, "1ma", window)
+    first, last, _ = regbench.clock_periods(folder / "dc.raw", time, wave, window, window.stop, 20, "vout_1ma")
+    inside = (time >= first) & (time <= last)
+    trough = 1e3 * (light["vout"] - wave("v(vout)")[inside].min())
+    print(f"noload_mv {figures['noload_mv']:.3f} mV, dc bench at 1 mA: mean less trough {trough:.3f} mV, ripple {light['ripple_vout_mv']:.3f} mV")
+    # the reading with no step is the trough of the pump ripple below its mean, so it lies inside the ripple
+    assert figures["noload_mv"] < light["ripple_vout_mv"]
+    assert 1 / 1.5 < figures["noload_mv"] / trough < 1.5

@@ -23,7 +23,7 @@ R2 vcp vout 1k
 R3 vout 0 1k
 .ends
 .control
-tran 1n 10n
+tran 10n 3u
 write settle.raw
 .endc
 .end
@@ -89,6 +89,30 @@ def test_table_holds_the_last_values_of_every_node(tmp_path):
     for name, vdd in SUPPLIES.items():
         assert evaluate(text, vdd, "vout", tmp_path) == pytest.approx(vdd / 3, rel=1e-5)
         assert evaluate(text, vdd, "xdut.vcp", tmp_path) == pytest.approx(2 * vdd / 3, rel=1e-5)
+
+
+# VCP rises by 0.3 V over the last 2 us, so its mean there lies 0.15 V below its last value
+RAMPED = SETTLE.replace("R1 vin vcp 1k", "Vramp vin vcp pwl(0 0.5 1u 0.5 3u 0.2)")
+
+
+def test_settled_vcp_is_the_mean_of_the_last_two_microseconds(tmp_path):
+    folder = settle_runs(tmp_path, deck=RAMPED)
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    text = state.table(folder, LIMITS, net)
+    line = next(line for line in text.splitlines() if line.startswith(".param vcp_settled="))
+    held = ".ic v(probe)=" + line.split("=", 1)[1]
+    for vdd in SUPPLIES.values():
+        last = evaluate(text, vdd, "xdut.vcp", tmp_path)
+        assert evaluate(held, vdd, "probe", tmp_path) == pytest.approx(last - 0.15, abs=2e-4)
+
+
+def test_settle_run_shorter_than_the_held_window_fails(tmp_path):
+    folder = settle_runs(tmp_path, deck=SETTLE.replace("tran 10n 3u", "tran 10n 1u"))
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match="shorter than 2 us"):
+        state.table(folder, LIMITS, net)
 
 
 def test_missing_corner_run_fails(tmp_path):

@@ -1,5 +1,6 @@
 import math
 from numbers import Real
+from typing import NamedTuple
 
 import numpy as np
 
@@ -7,6 +8,13 @@ from ocaps.measure import pump
 from ocaps.measure.pump import MeasureError, NotSettled, Periods
 
 QUARTERS = 4
+STEP_FRACTION = 0.01
+
+
+class Dip(NamedTuple):
+    depth: float
+    time: float
+    lowest: float
 
 
 def window(time, phase, level, start, stop, min_cycles, name):
@@ -108,6 +116,75 @@ def startup(time, value, ramp_end, final, band, name):
     return float(times[index] + fraction * (times[index + 1] - times[index]) - ramp_end)
 
 
+def step_start(time, load, before, after, name):
+    """Time at which load first leaves its level before the step by more than 1 % of the swing, interpolated.
+
+    The load must start within that band of before and come within it of
+    after somewhere in the run, or no step is found.
+    """
+    time, load = _samples(time, load, name)
+    band = _band(before, after, name)
+    if abs(load[0] - before) > band:
+        raise MeasureError(
+            f"{name}: no step found, the load starts at {load[0]:.6g} at {time[0]:g} s, "
+            f"more than {band:g} from its level before the step ({before:g})"
+        )
+    closest = int(np.argmin(np.abs(load - after)))
+    if abs(load[closest] - after) > band:
+        raise MeasureError(
+            f"{name}: no step found, the load comes no closer to its level after the step ({after:g}) "
+            f"than {load[closest]:.6g} at {time[closest]:g} s, more than {band:g} away"
+        )
+
+    index = int(np.flatnonzero(np.abs(load - before) > band)[0])
+    edge = before + math.copysign(band, load[index] - before)
+    fraction = (edge - load[index - 1]) / (load[index] - load[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def no_step(time, load, before, after, name):
+    """Largest departure of load from before, which must stay within 1 % of the swing to after over the whole run."""
+    time, load = _samples(time, load, name)
+    band = _band(before, after, name)
+    departure = np.abs(load - before)
+    index = int(np.argmax(departure))
+    if departure[index] > band:
+        raise MeasureError(
+            f"{name} holds a step, the load is {load[index]:.6g} at {time[index]:g} s, "
+            f"more than {band:g} from its level {before:g}"
+        )
+    return float(departure[index])
+
+
+def undershoot(time, value, step, before, after, name):
+    """Mean of value over [step - before, step] less its lowest value in [step, step + after].
+
+    The mean is weighted by time. The time and value of the lowest point,
+    the first on a tie, are returned with the depth.
+    """
+    time, value = _samples(time, value, name)
+    step = _number(step, "step", name)
+    before = _number(before, "span before the step", name)
+    after = _number(after, "span after the step", name)
+    if before <= 0 or after <= 0:
+        raise MeasureError(
+            f"{name}: the spans before and after the step must be positive, got {before:g} and {after:g} s"
+        )
+    _inside(time, step - before, step, name)
+    _inside(time, step, step + after, name)
+
+    level = pump.mean(time, value, step - before, step, name=name)
+    lowest = pump.peak(time, -value, step, step + after, name=name)
+    return Dip(level + lowest.value, lowest.time, -lowest.value)
+
+
+def charge(time, current, start, stop, name):
+    """Trapezoidal integral of current from start to stop, with the current interpolated at both ends."""
+    time, current = _samples(time, current, name)
+    _inside(time, start, stop, name)
+    return pump.mean(time, current, start, stop, name=name) * (stop - start)
+
+
 def _samples(time, value, name):
     try:
         time, value = pump.arrays(time, value, name)
@@ -125,6 +202,14 @@ def _number(number, what, name):
     if isinstance(number, bool) or not isinstance(number, Real) or not math.isfinite(number):
         raise MeasureError(f"{name}: {what} must be a finite number, got {number!r}")
     return float(number)
+
+
+def _band(before, after, name):
+    before = _number(before, "level before the step", name)
+    after = _number(after, "level after the step", name)
+    if before == after:
+        raise MeasureError(f"{name}: the levels before and after the step are both {before:g}, so there is no swing")
+    return STEP_FRACTION * abs(after - before)
 
 
 def _inside(time, start, stop, name):

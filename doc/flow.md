@@ -63,6 +63,7 @@ The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200
 | dc | 43 (3 corners and 40 mismatch samples) | 14 µs, 1 ns | 35 to 44 s |
 | start | 3 | 30 µs, 1 ns | 51 to 58 s |
 | stress | 1 (ff_hot) and 3 for overstress_corners, which signoff shares | 2 × 24 µs, 0.2 ns | 307 to 327 s |
+| step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 2 × 8 µs, 1 ns | 28 to 33 s elapsed (`signoff run` of 2026-12-23) |
 | settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s |
 
 A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step, and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).

@@ -18,7 +18,7 @@ The pump half makes VCP, the supply of the gate of MP, about 1 V above VOUT. It 
 
 **Oscillator.** A resistor of 2.36 MΩ from VDDP into an nfet diode sets the bias. A pfet source delivers Ib0, 13 times that bias, into the control node. A mirror of the sensed current at NS pulls current out of it, and the remainder flows into an nfet diode whose share, with a small fixed floor, starves the five inverters of the ring. A sensed current above Ib0 only pulls the control node to ground, so the ring falls back to its floor. The ring's inverters are nfet_01v8_lvt and pfet_01v8_lvt devices of L 0.5 µm. Buffers make two opposite phases, and drivers of nfet W 1.6 µm and pfet W 5 µm drive the flying capacitors. The input switches take their gates from separate drivers whose low rail VLO is a 752 kΩ and 100 kΩ divider from VDDP with 2 pF to VSS, about 0.18 V.
 
-**Pump.** Two 4 pF MIM flying capacitors on opposite phases feed VCP through cross-coupled pfet_01v8 output switches (W 10 µm, L 0.15 µm) and are recharged from VDDP through pfet_01v8 input switches of the same size, gated from the VLO drivers. Each switch sits in its own n-well, which two cross-gated pfet_01v8_lvt selectors (W 3 µm, L 0.35 µm) tie to the higher of the switch's two terminals. CR, 20 pF, runs from VCP to VOUT.
+**Pump.** Two 4 pF MIM flying capacitors on opposite phases feed VCP through cross-coupled pfet_01v8 output switches (W 10 µm, L 0.15 µm) and are recharged from VDDP through pfet_01v8 input switches of the same size, gated from the VLO drivers. Each switch sits in its own n-well, which two cross-gated pfet_01v8_lvt selectors (W 3 µm, L 0.35 µm) tie to the higher of the switch's two terminals. CR, 40 pF, runs from VCP to VOUT. Because CR returns to VOUT, VCP sags during a load step by the charge that the pull-up MU draws over CR, and 40 pF halves that sag against 20 pF.
 
 **String.** MF1 (pfet_01v8_lvt, W 2 µm, L 0.35 µm, source and n-well at VCP), one nfet_01v8_lvt diode (W 2 µm, L 0.5 µm, p-well at its source) and RF3 (150 kΩ, body at VOUT) run from VCP to VOUT. MF2 mirrors the current of MF1 one to one, and MF3, with its gate at VOUT, hands it down to NS.
 
@@ -47,22 +47,22 @@ In an earlier run a fixed 20 µA sink in pump_start pulled the idle VCP to -2.5 
 
 ## Figures
 
-All figures come from `make pump` on the committed design point, run on 2026-12-22 (build/pump/report.md). Each check in that report was met, 47 of 47.
+The figures of this section come from `make pump` of 2026-12-23, run on the design point with CR of 40 pF (build/pump/report.md), except those of the fallback and of the integration step, which name their own runs. Each check in that report was met, 47 of 47.
 
 | Run | CCO MHz | VCP V | VCP - VOUT V | VCP ripple mV | VDDP mean, peak V | Largest pair V | Forward V, window (run) |
 |---|---|---|---|---|---|---|---|
-| pump_alone tt | 11.49 | 2.447 | | 46.5 | 1.60 forced | 1.710 | 0.220 (0.250) |
-| pump_alone ss_cold | 11.00 | 2.536 | | 37.2 | 1.55 forced | 1.717 | 0.113 (0.279) |
-| pump_alone ff_hot | 11.71 | 2.227 | | 64.1 | 1.60 forced | 1.672 | 0.261 (0.262) |
-| pump_loop tt | 7.07 | 2.239 | 1.039 | 63.7 | 1.524, 1.558 | 1.665 | 0.221 (0.240) |
-| pump_loop ss_cold | 8.37 | 2.425 | 1.225 | 49.0 | 1.514, 1.538 | 1.701 | 0.112 (0.272) |
-| pump_loop ff_hot | 5.33 | 1.966 | 0.766 | 95.6 | 1.546, 1.594 | 1.691 | 0.224 (0.225) |
-| pump_loop crossing | 8.35 | 2.428 | 1.228 | 49.2 | 1.517, 1.542 | 1.687 | 0.103 (0.272) |
-| pump_start tt | 7.07 | 2.239 | 1.039 | 63.7 | 1.524, 1.558 | 1.763 | 0.226 (0.308) |
-| pump_start ss_cold | 8.37 | 2.425 | 1.225 | 49.1 | 1.514, 1.538 | 1.761 | 0.113 (0.318) |
-| pump_start ff_hot | 5.33 | 1.966 | 0.766 | 95.6 | 1.546, 1.594 | 1.782 | 0.225 (0.255) |
+| pump_alone tt | 11.49 | 2.447 | | 23.5 | 1.60 forced | 1.708 | 0.222 (0.271) |
+| pump_alone ss_cold | 11.00 | 2.537 | | 18.5 | 1.55 forced | 1.681 | 0.105 (0.284) |
+| pump_alone ff_hot | 11.71 | 2.228 | | 32.6 | 1.60 forced | 1.672 | 0.250 (0.264) |
+| pump_loop tt | 7.05 | 2.240 | 1.040 | 32.0 | 1.524, 1.558 | 1.668 | 0.218 (0.256) |
+| pump_loop ss_cold | 8.35 | 2.426 | 1.226 | 24.7 | 1.514, 1.538 | 1.698 | 0.109 (0.269) |
+| pump_loop ff_hot | 5.30 | 1.969 | 0.769 | 48.3 | 1.546, 1.595 | 1.692 | 0.229 (0.233) |
+| pump_loop crossing | 8.34 | 2.430 | 1.230 | 24.7 | 1.517, 1.542 | 1.698 | 0.110 (0.269) |
+| pump_start tt | 7.05 | 2.241 | 1.041 | 32.0 | 1.524, 1.558 | 1.780 | 0.225 (0.348) |
+| pump_start ss_cold | 8.35 | 2.426 | 1.226 | 24.8 | 1.514, 1.538 | 1.770 | 0.110 (0.371) |
+| pump_start ff_hot | 5.30 | 1.969 | 0.769 | 48.3 | 1.546, 1.595 | 1.781 | 0.228 (0.247) |
 
-VIN draws 87.7, 77.0 and 98.1 µA in pump_loop at tt, ss_cold and ff_hot, and 78.7 µA in the crossing, of which the pump takes about twice the 21.5 to 22.6 µA it delivers. In pump_alone at ss_cold, with VDDP at 1.55 V and the CCO at its top frequency, 20 µA leaves VCP at 2.536 V, so the pump reaches the 2.4 V that ss_cold needs. The closed loop settles below the top frequency at every corner (7.07, 8.37 and 5.33 MHz against 11.49, 11.00 and 11.71 MHz). In pump_start VDDP follows VIN to within 7 to 40 mV at VIN = 1.5 V, reaches 1.665 V (tt) and 1.699 V (ff_hot) when VIN passes 1.75 V, and peaks at 1.702, 1.609 and 1.735 V. VCP - VOUT stays at or below 1.227, 1.322 and 0.996 V through the start, and the pump starts at every corner. The pump's junctions are forward-biased by at most 0.261 V in steady operation, which meets the 0.3 V rule at every corner. During the ramp the output switches reach 0.318 V.
+VIN draws 87.5, 77.0 and 97.7 µA in pump_loop at tt, ss_cold and ff_hot, and 78.7 µA in the crossing, of which the pump takes about twice the 21.5 to 22.6 µA it delivers. In pump_alone at ss_cold, with VDDP at 1.55 V and the CCO at its top frequency, 20 µA leaves VCP at 2.537 V, so the pump reaches the 2.4 V that ss_cold needs. The closed loop settles below the top frequency at every corner (7.05, 8.35 and 5.30 MHz against 11.49, 11.00 and 11.71 MHz). In pump_start VDDP follows VIN to within 17 to 37 mV at VIN = 1.5 V, reaches 1.692 V (tt) and 1.666 V (ff_hot) when VIN passes 1.75 V, and peaks at 1.702, 1.608 and 1.735 V. VCP - VOUT stays at or below 1.204, 1.298 and 0.965 V through the start, and the pump starts at every corner. The pump's junctions are forward-biased by at most 0.250 V in steady operation, which meets the 0.3 V rule at every corner. During the ramp the output switches reach 0.348 V at tt and 0.371 V at ss_cold.
 
 **Oscillator.** The cco bench gave these frequencies against the sensed current, with VDDP at 1.52 V (the same `make pump` run). With no sensed current the ring runs at its top frequency, at or below 11.42 MHz at every corner. A sensed current above Ib0 leaves only the floor, 1.49 to 2.93 MHz.
 
@@ -72,27 +72,27 @@ VIN draws 87.7, 77.0 and 98.1 µA in pump_loop at tt, ss_cold and ff_hot, and 78
 | ss_cold | 10.82 MHz | 5.66 MHz | 2.93 MHz | 2.93 MHz |
 | ff_hot | 11.42 MHz | 6.83 MHz | 2.40 MHz | 1.49 MHz |
 
-**Flying node and reverse charge.** In pump_alone the flying node peaks at 2.613 V (tt), 2.692 V (ss_cold) and 2.458 V (ff_hot), and the input switches carry 2.50, 1.57 and 3.41 pC a cycle back from the flying node to VDDP. There VCP sits above VDDP + |VTH| at the top frequency, so the input switch, whose gate is at VDDP in that phase, conducts backwards. The channel current that ngspice gives for a kit MOSFET does not change sign with its direction, so pumpbench signs it by the two terminal voltages.
+**Flying node and reverse charge.** In pump_alone the flying node peaks at 2.617 V (tt), 2.676 V (ss_cold) and 2.463 V (ff_hot), and the input switches carry 2.49, 1.56 and 3.38 pC a cycle back from the flying node to VDDP. There VCP sits above VDDP + |VTH| at the top frequency, so the input switch, whose gate is at VDDP in that phase, conducts backwards. The channel current that ngspice gives for a kit MOSFET does not change sign with its direction, so pumpbench signs it by the two terminal voltages.
 
-**The architecture's fallback.** Cross-coupled nfet_01v8 input switches in a p-well at VDDP, each gated by the other flying node, were tried in pump_alone and pump_loop on a copy of the rendered netlist (not committed). In pump_alone they left VCP at 2.951, 2.859 and 2.920 V at tt, ss_cold and ff_hot and carried 0.081, 0.042 and 0.165 pC a cycle backwards, with every pair at or below 1.762 V and every junction at or below 0.267 V. In pump_loop they gave VCP - VOUT of 1.213, 1.391 and 0.927 V, pairs at or below 1.769 V and junctions at or below 0.178 V. The fallback needs no gate drivers and no VLO rail, and it holds more VCP at ff_hot, where VCP is shortest. The committed design keeps the planned pfet input switches, because their closed loop meets every figure, and the choice between the two is left to the regulator's sizing.
+**The architecture's fallback.** Cross-coupled nfet_01v8 input switches in a p-well at VDDP, each gated by the other flying node, were tried in pump_alone and pump_loop on a copy of the rendered netlist (not committed), with CR of 20 pF. In pump_alone they left VCP at 2.951, 2.859 and 2.920 V at tt, ss_cold and ff_hot and carried 0.081, 0.042 and 0.165 pC a cycle backwards, with every pair at or below 1.762 V and every junction at or below 0.267 V. In pump_loop they gave VCP - VOUT of 1.213, 1.391 and 0.927 V, pairs at or below 1.769 V and junctions at or below 0.178 V. The fallback needs no gate drivers and no VLO rail, and it holds more VCP at ff_hot, where VCP is shortest. The sizing of the load step tried them in the whole regulator (doc/step.md, attempts 7, 11 to 13 and 18), where they raised VCP at ff_hot by about 0.11 V and cut iq by about 10 µA but slowed the CCO at ff_hot to 4.7 MHz, and with the other changes of the load step they gained only 3 mV of undershoot. The committed design keeps the planned pfet input switches.
 
-**Integration and step.** With the trapezoidal method the largest pair in pump_loop moved between 1.70 and 1.82 V from one 0.5 µs window to the next, because the method rings after the sub-ns edges. With Gear, pump_loop at tt gave the same VCP to 0.1 mV with largest steps of 1, 0.2 and 0.1 ns, largest pairs of 1.672, 1.665 and 1.681 V and forward voltages of 0.204, 0.221 and 0.230 V, so the benches use Gear and 0.2 ns.
+**Integration and step.** These runs were made with CR of 20 pF. With the trapezoidal method the largest pair in pump_loop moved between 1.70 and 1.82 V from one 0.5 µs window to the next, because the method rings after the sub-ns edges. With Gear, pump_loop at tt gave the same VCP to 0.1 mV with largest steps of 1, 0.2 and 0.1 ns, largest pairs of 1.672, 1.665 and 1.681 V and forward voltages of 0.204, 0.221 and 0.230 V, so the benches use Gear and 0.2 ns.
 
 ## Equations 9 and 10
 
-Equation 9 of the paper gives the frequency of a closed-loop pump, f = N·I / (C·((N + 1)(VDDP - VTH) - VCP)), and equation 10 its ripple, VR = C·((N + 1)(VDDP - VTH) - VCP) / (N·CR). Here N = 1, C = 4 pF and CR = 20 pF. VTH stands for the drop across a switch, taken as 0.03 V: at the end of each phase the input switch leaves the flying node 1 to 3 mV below VDDP and the output switch 25 to 30 mV above VCP in pump_loop. I is the current drawn from VCP, the 20 µA load plus the string and its mirror (twice the string current).
+Equation 9 of the paper gives the frequency of a closed-loop pump, f = N·I / (C·((N + 1)(VDDP - VTH) - VCP)), and equation 10 its ripple, VR = C·((N + 1)(VDDP - VTH) - VCP) / (N·CR). Here N = 1, C = 4 pF and CR = 40 pF. VTH stands for the drop across a switch, taken as 0.03 V: at the end of each phase the input switch leaves the flying node 1 to 3 mV below VDDP and the output switch 25 to 30 mV above VCP in the pump_loop runs of 2026-12-22, made with CR of 20 pF. I is the current drawn from VCP, the 20 µA load plus the string and its mirror (twice the string current). VDDP, VCP, I and the columns of pump_loop are those of `make pump` of 2026-12-23.
 
 | Corner | I µA | (N+1)(VDDP - VTH) - VCP V | Equation 9 MHz | pump_loop MHz | Equation 10 mV | pump_loop mV |
 |---|---|---|---|---|---|---|
-| tt | 22.33 | 0.749 | 7.46 | 7.07 | 150 | 63.7 |
-| ss_cold | 21.54 | 0.544 | 9.90 | 8.37 | 109 | 49.0 |
-| ff_hot | 22.63 | 1.066 | 5.31 | 5.33 | 213 | 95.6 |
+| tt | 22.34 | 0.747 | 7.47 | 7.05 | 75 | 32.0 |
+| ss_cold | 21.54 | 0.543 | 9.93 | 8.35 | 54 | 24.7 |
+| ff_hot | 22.65 | 1.063 | 5.32 | 5.30 | 106 | 48.3 |
 
-Equation 9 agrees within 18 %. Equation 10 overstates the ripple by 2.2 to 2.4 times, because in this pump each branch delivers its charge in its own half period, and half of it (75, 54 and 107 mV) lies within 20 % of the runs. The model replaces this hand calculation.
+Equation 9 agrees within 19 %. Equation 10 overstates the ripple by 2.2 to 2.3 times, because in this pump each branch delivers its charge in its own half period, and half of it (37, 27 and 53 mV) lies within 20 % of the runs. The model replaces this hand calculation.
 
 ## MF1 shorted
 
-tests/test_pump_fault.py renders a copy of the templates in which MF1 is shorted (its drain and gate joined to VCP) and runs pump_loop at ff_hot. No current then reaches the mirror, and the CCO runs at its top frequency for that VDDP, 9.32 MHz. VCP settles at 2.096 V, VCP - VOUT at 0.896 V, and the largest terminal pair of any device is 1.632 V (a gate driver of the input switches). No pair passes 1.8 V, as the review of the plan predicted: the pump's output at its top frequency with this load, not the string, limits VCP. The test asserts these figures within 0.05 V, and the layout fault diode_short_stress stays open with this analysis.
+tests/test_pump_fault.py renders a copy of the templates in which MF1 is shorted (its drain and gate joined to VCP) and runs pump_loop at ff_hot. No current then reaches the mirror, and the CCO runs at its top frequency for that VDDP, 9.32 MHz. VCP settles at 2.096 V, VCP - VOUT at 0.896 V, and the largest terminal pair of any device is 1.632 V (a gate driver of the input switches). No pair passes 1.8 V, as the review of the plan predicted: the pump's output at its top frequency with this load, not the string, limits VCP. These figures were found with CR of 20 pF. The test renders the current design, so it now runs with CR of 40 pF and asserts the same figures within 0.05 V. The layout fault diode_short_stress stays open with this analysis.
 
 ## Cost
 
@@ -100,8 +100,8 @@ The analysis time of one ngspice transient on the schematic, as `rusage` reports
 
 | Bench | Simulated | Time points | Analysis s (tt, ss_cold, ff_hot) | ms a time point | s a pump cycle at tt |
 |---|---|---|---|---|---|
-| pump_alone | 8 µs | 41,300 to 41,400 | 20.6, 19.6, 20.8 | 0.48 to 0.50 | 0.22 |
-| pump_loop | 14 µs | 71,100 to 71,800 | 57.6, 61.3, 54.7 | 0.77 to 0.85 | 0.58 |
-| pump_start | 30 µs | 151,800 to 152,800 | 126.0, 124.4, 116.8 | 0.77 to 0.83 | about 0.59 |
+| pump_alone | 8 µs | about 41,400 | 40.2, 41.5, 40.9 | 0.97 to 1.00 | 0.44 |
+| pump_loop | 14 µs | 71,100 to 71,800 | 106.6, 101.0, 98.2 | 1.38 to 1.49 | 1.08 |
+| pump_start | 30 µs | 151,900 to 152,800 | 167.0, 157.3, 132.9 | 0.88 to 1.10 | about 0.79 |
 
-The crossing took 61.1 s. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run on the same day.
+The crossing, which ran after the three benches had finished, took 58.5 s against 101.0 s for pump_loop at ss_cold with nearly the same number of time points, so the times in the table include the load of the machine during that run. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run on 2026-12-22 with CR of 20 pF.

@@ -22,7 +22,7 @@ The cell cpldo is the whole regulator. An nfet_01v8_lvt source follower MP passe
 
 ## Circuit
 
-**Pass device and output.** MP is an nfet_01v8_lvt of 200 fingers of W 10 µm and L 0.5 µm with its p-well at VOUT. In cpldo_core it is one instance with nf = 200, which costs half the analysis time of 200 repeated fingers in a transient. Against the repeated fingers its gate-source voltage at 1 and 10 mA differed by at most 0.5 mV at the three corners and its gate capacitance at 10 mA was equal (5.98 pF at tt), while its drain junction capacitance to the p-well is 0.55 pF lower. CL is one 100 pF MIM from VOUT to VSS.
+**Pass device and output.** MP is an nfet_01v8_lvt of 200 fingers of W 10 µm and L 0.3 µm with its p-well at VOUT. L is the shortest that the pass layout draws, because the gate charge of MP is what the load step pays for (doc/step.md). In cpldo_core it is one instance with nf = 200, which costs half the analysis time of 200 repeated fingers in a transient. Against the repeated fingers at L 0.5 µm, its gate-source voltage at 1 and 10 mA differed by at most 0.5 mV at the three corners and its gate capacitance at 10 mA was equal (5.98 pF at tt), while its drain junction capacitance to the p-well is 0.55 pF lower. That comparison was not repeated at L 0.3 µm. CL is one 100 pF MIM from VOUT to VSS.
 
 **Divider.** R1 and R2 are 600 kΩ each (res_xhigh_po, W 0.7 µm), so the divider draws 1 µA. Their width is set by mismatch, because the kit gives res_xhigh_po a mismatch of 4.64 % over the square root of its area in µm², and at W 0.35 µm and 120 kΩ that figure puts about 16 mV of sigma on VOUT from the divider alone, while the 40 samples of the dc bench gave 21 mV in all. CF, 0.3 pF of MIM across R1, cancels the pole that the gate capacitance of M1 makes with the 300 kΩ of the divider. Without CF the phase margin was about 42°.
 
@@ -30,9 +30,9 @@ The cell cpldo is the whole regulator. An nfet_01v8_lvt source follower MP passe
 
 **First stage.** M1 (gate at FB) and M2 (gate at VREF) are pfet_01v8_lvt of W 40 µm and L 2 µm in an n-well at their tail, fed by M5 (four units, about 4 µA). The mirror M3 and M4 (nfet_01v8, W 6 µm, L 4 µm) has its diode on the side of M1, so X, at the drain of M2, rises when VOUT rises.
 
-**Second stage.** M6 (gate at X) and its cascode M7 (gate at VOUT, p-well at its own source in deep n-well) sink current from NG, each nfet_01v8 of W 20 µm and L 0.5 µm. RG (20 kΩ, res_xhigh_po on an n-well at VOUT) feeds NG from VCP, and the standing current of M6 is the current of RG and MU. C2 is two 20 pF MIMs in series from NG to VSS with the midpoint held at VOUT through 2 MΩ. CM is two 2 pF MIMs in series from NG with the midpoint held at VOUT through 2 MΩ, followed by RM (15 kΩ) to X.
+**Second stage.** M6 (gate at X) and its cascode M7 (gate at VOUT, p-well at its own source in deep n-well) sink current from NG, each nfet_01v8 of W 20 µm and L 0.5 µm. RG (20 kΩ, res_xhigh_po on an n-well at VOUT) feeds NG from VCP, and the standing current of M6 is the current of RG and MU. C2 is two 10 pF MIMs in series from NG to VSS with the midpoint held at VOUT through 2 MΩ, 5 pF in all. Within a load step NG needs less charge with a smaller C2 (doc/step.md). CM is two 2 pF MIMs in series from NG with the midpoint held at VOUT through 2 MΩ, followed by RM (15 kΩ) to X.
 
-**Pull-up drive.** A second pfet_01v8_lvt pair, M8 (W 40 µm, L 1 µm, gate at FB) and M9 (twice M8, gate at VREF), shares a tail of eight units (about 8 µA) in an n-well at the tail. MSUB (two units of MBN, about 2 µA) takes a fixed current from the drain of M8, and the remainder flows into the nfet diode M11, which is mirrored two to one by M12. M12 pulls this current through the cascode MUC (nfet_01v8, gate at VOUT, p-well at its own source) out of the pfet diode MUD (W 4 µm, L 0.5 µm, n-well at VCP), and MU (five units of MUD) delivers five times that current from VCP into NG. Because M9 is twice as wide as M8, M8 rests at about a third of the tail, a little above the fixed current, so MU rests at a few µA and grows to 60 µA when M8 takes the whole tail. Every device of MU's branch has its well at VCP or its own source, and no device connects VCP or NG to VSS directly.
+**Pull-up drive.** A second pfet_01v8_lvt pair, M8 (two units of W 20 µm, L 1 µm, gate at FB) and M9 (five such units, gate at VREF), shares a tail of eight units (about 8 µA) in an n-well at the tail. MSUB (two units of MBN, about 2 µA) takes a fixed current from the drain of M8, and the remainder flows into the nfet diode M11, which is mirrored four to one by M12. M12 pulls this current through the cascode MUC (nfet_01v8, gate at VOUT, p-well at its own source) out of the pfet diode MUD (W 4 µm, L 0.5 µm, n-well at VCP), and MU (five units of MUD) delivers five times that current from VCP into NG. Because M9 is two and a half times as wide as M8, M8 rests at about two sevenths of the tail (2.3 µA), a little above the fixed current, so MU rests at a few µA and could grow to 120 µA if M8 took the whole tail. The ratio of 2 to 5 with the mirror gain of 20 gives the drive nearly twice the gain of the first design's 1 to 2 with a gain of 10 at about the same resting current. Every device of MU's branch has its well at VCP or its own source, and no device connects VCP or NG to VSS directly.
 
 ## Benches
 
@@ -43,56 +43,58 @@ The sign-off benches of the regulator are plain decks in benches/ that signoff r
 | dc | VIN at the corner's supply from a settled state at 1 mA, the load steps to 10 mA at 5 µs, 14 µs in all | 1 ns | vout_1ma, vout_10ma, iq_1ma_ua, iq_10ma_ua, iq_ua, load_reg_mv_ma, ripple_vcp_mv, ripple_vout_mv, f_cco_1ma_mhz, f_cco_10ma_mhz, f_cco_mhz, vcp_1ma_v, vcp_10ma_v and the settling drifts |
 | start | VIN ramps from 0 in 10 µs into 1 mA, 30 µs in all | 1 ns | startup_us, vout_final_v, vout_peak_v |
 | stress | two transients of 24 µs in one run: VIN ramps from 0 in 10 µs into 1 mA, the load steps to 10 mA at 16 µs and back at 20 µs; then the same from a start into 10 mA with the steps to 1 mA and back; every node saved | 0.2 ns | max_pair_v from t = 0 over both transients, max_forward_v in the steady windows (13 to 16 µs), max_forward_start_v over the whole of both |
-| settle | VIN ramps from 0 in 10 µs into 1 mA, 40 µs in all, every node saved | 1 ns | none; `make state` writes its last time point into benches/state/cpldo.ic |
+| step | from the settled state at 1 mA the load rises to 10 mA in 100 ns at 2.5 µs, 8 µs in all, then the same run with no step | 1 ns | undershoot_mv, undershoot_at_ns, noload_mv, vout_final_v, recovery_us, q_ng_pc, vcp_drop_mv, mu_peak_ua (doc/step.md) |
+| settle | VIN ramps from 0 in 10 µs into 1 mA, 40 µs in all, every node saved | 1 ns | none; `make state` writes its last time point into benches/state/cpldo.ic, with the mean of VCP over the last 2 µs as `vcp_settled` for the held step bench |
 
 The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 5 µs at 1 mA and 8 to 14 µs at 10 mA. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 28 to 30 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground.
 
-The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. A corner crossing with an unusual supply starts from the state of the corner whose supply is nearest, and the settling test decides whether the window is settled. The settle runs of 2026-12-23, averaged over the whole periods from 34 to 40 µs after the VIN ramp, gave VOUT of 1.20063, 1.20086 and 1.20078 V and iq of 120.99, 109.54 and 127.31 µA at tt, ss_cold and ff_hot, against 1.2006, 1.2008 and 1.2008 V and 120.97, 109.52 and 127.31 µA in the 1 mA window of the dc bench that starts from their state.
+The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. A corner crossing with an unusual supply starts from the state of the corner whose supply is nearest, and the settling test decides whether the window is settled. The settle runs of `make state` of 2026-12-23, averaged over the whole periods from 34 to 40 µs, gave VOUT of 1.20062, 1.20083 and 1.20100 V and iq of 120.57, 108.34 and 131.25 µA at tt, ss_cold and ff_hot, against 1.20063, 1.20083 and 1.20102 V and 120.55, 108.33 and 131.27 µA in the 1 mA window of the dc bench that starts from their state.
 
 ## Figures
 
-All figures are schematic figures from `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23 at the commit that added this page, and `signoff run` of the same day repeats them.
+All figures are schematic figures from `signoff run signoff/cpldo.toml` of 2026-12-23 on the design with MP at L 0.3 µm, C2 of 5 pF, CR of 40 pF and the drive of doc/step.md. doc/step.md gives the figures of the step bench.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| vout_1ma | 1.2006 V | 1.2008 V | 1.2008 V | 1.176 to 1.224 V |
-| vout_10ma | 1.2009 V | 1.2011 V | 1.2004 V | 1.176 to 1.224 V |
-| iq_1ma_ua | 121.0 µA | 109.5 µA | 127.3 µA | |
-| iq_10ma_ua | 112.2 µA | 103.6 µA | 114.0 µA | |
-| iq_ua | 121.0 µA | 109.5 µA | 127.3 µA | at most 150 µA |
-| load_reg_mv_ma | -0.024 mV/mA | -0.022 mV/mA | 0.043 mV/mA | stretch |
-| ripple_vcp_mv | 77.5 mV | 70.9 mV | 106.5 mV | |
-| ripple_vout_mv | 8.4 mV | 6.9 mV | 11.7 mV | budget 5 mV, missed |
-| f_cco_mhz at 1 mA and 10 mA | 8.33, 7.72 MHz | 9.59, 9.22 MHz | 6.03, 5.38 MHz | 2 to 12 MHz |
-| vcp_1ma_v, vcp_10ma_v | 2.142, 2.191 V | 2.296, 2.341 V | 1.914, 1.963 V | |
+| vout_1ma | 1.2006 V | 1.2008 V | 1.2010 V | 1.176 to 1.224 V |
+| vout_10ma | 1.2008 V | 1.2010 V | 1.2007 V | 1.176 to 1.224 V |
+| iq_1ma_ua | 120.6 µA | 108.3 µA | 131.3 µA | |
+| iq_10ma_ua | 112.5 µA | 103.0 µA | 118.4 µA | |
+| iq_ua | 120.6 µA | 108.3 µA | 131.3 µA | at most 150 µA |
+| load_reg_mv_ma | -0.022 mV/mA | -0.020 mV/mA | 0.039 mV/mA | stretch |
+| ripple_vcp_mv | 42.4 mV | 35.5 mV | 59.3 mV | |
+| ripple_vout_mv | 9.9 mV | 8.1 mV | 12.5 mV | budget 5 mV, missed |
+| f_cco_mhz at 1 mA and 10 mA | 8.30, 7.74 MHz | 9.52, 9.18 MHz | 6.22, 5.58 MHz | 2 to 12 MHz |
+| vcp_1ma_v, vcp_10ma_v | 2.145, 2.190 V | 2.305, 2.345 V | 1.901, 1.949 V | |
+| undershoot_mv | 50.2 mV | 40.8 mV | 72.1 mV | at most 80 mV |
 | startup_us | 0 | 0 | 0 | stretch |
-| vout_peak_v during the ramp | 1.208 V | 1.206 V | 1.278 V | |
-| max_pair_v | 1.794 V | 1.760 V | 1.774 V | at most 1.8 V (ff_hot binding) |
-| max_forward_v, steady | 0.220 V | 0.176 V | 0.224 V | at most 0.3 V (pump rule) |
-| max_forward_start_v | 0.379 V | 0.383 V | 0.257 V | |
+| vout_peak_v during the ramp | 1.210 V | 1.207 V | 1.277 V | |
+| max_pair_v | 1.792 V | 1.768 V | 1.771 V | at most 1.8 V at every corner |
+| max_forward_v, steady | 0.220 V | 0.170 V | 0.225 V | at most 0.3 V (pump rule) |
+| max_forward_start_v | 0.385 V | 0.383 V | 0.248 V | |
 
-The 40 mismatch samples at tt gave VOUT a sigma of 4.38 mV at 1 mA and 4.41 mV at 10 mA, so the mean less and plus 3 sigma spans 1.1879 to 1.2142 V and 1.1880 to 1.2144 V. Before the divider was widened and M1 and M2 were enlarged, the same samples gave a sigma of 21 mV. In those samples iq ran from 102.6 to 146.7 µA and the CCO from 6.2 to 11.4 MHz, because the mismatch of the string and of its mirror moves the pump loop.
+The 40 mismatch samples at tt gave VOUT a sigma of 5.12 mV at 1 mA and 5.14 mV at 10 mA, so the mean less and plus 3 sigma spans 1.1865 to 1.2172 V and 1.1867 to 1.2175 V. The first design gave 4.38 and 4.41 mV, and before the divider was widened and M1 and M2 were enlarged, the same samples gave 21 mV. In those samples iq ran from 99.5 to 151.9 µA and the CCO from 6.4 to 12.2 MHz, because the mismatch of the string, of its mirror and of the pull-up drive moves the pump loop. One sample passed 150 µA, and the spread is on the pending list.
 
-The largest pair of the stress bench lies in the oscillator of the pump half at every corner (the drain-to-body pair of a ring buffer during the start into 10 mA). Within the amplifier, the largest pairs at ss_cold were 1.54 V on MUC, 1.41 V on M7 and 1.22 V on RG to its n-well, and each half of CM held at most 0.67 V and each half of C2 at most 0.99 V in the start into 10 mA. The crossing at ss, -40 °C with 1.98 V in (`signoff sim signoff/cpldo.toml stress --schematic --corner ss_cold --at vdd=1.98` of 2026-12-23, not run in CI) read 1.841 V on the drain-to-body pair of a gate buffer of the oscillator at 8.8 µs of the ramp, where VDDP peaked at 1.67 V with VIN at 1.73 V before the pre-regulator took over, and the crossing is on the pending list. The largest forward voltage in steady operation is that of a pump switch. During start-up the output switch of the pump reaches 0.38 V at tt and ss_cold.
+The largest pair of the stress bench lies in the oscillator of the pump half at every corner, on the drain-to-body pair of an input-switch gate driver during the start into 1 mA at tt and ss_cold, and of a ring stage during the start into 10 mA at ff_hot. Within the amplifier of the first design, the largest pairs at ss_cold were 1.54 V on MUC, 1.41 V on M7 and 1.22 V on RG to its n-well, and each half of CM held at most 0.67 V and each half of C2 at most 0.99 V in the start into 10 mA. These were not read again on the present design. The crossing at ss, -40 °C with 1.98 V in (`signoff sim signoff/cpldo.toml stress --schematic --corner ss_cold --at vdd=1.98` of 2026-12-23, not run in CI) read 1.841 V on the drain-to-body pair of a gate buffer of the oscillator at 8.8 µs of the ramp, where VDDP peaked at 1.67 V with VIN at 1.73 V before the pre-regulator took over, and the crossing is on the pending list. The largest forward voltage in steady operation is that of a pump switch. During start-up the output switch of the pump reaches 0.38 V at tt and ss_cold.
 
-startup_us is 0 at every corner, because VOUT follows the ramp and is within 24 mV of its final value when the ramp ends. VOUT overshoots during the ramp, by 78 mV at ff_hot, while the bias has not yet brought the top of RB to VREF, and the overshoot is on the pending list.
+startup_us is 0 at every corner, because VOUT follows the ramp and is within 24 mV of its final value when the ramp ends. VOUT overshoots during the ramp, by 76 mV at ff_hot, while the bias has not yet brought the top of RB to VREF, and the overshoot is on the pending list.
 
-Two figures were compared with a second computation in tests/test_regulator_hand.py, on the dc bench at tt, in a run of 2026-12-23 on the committed design. iq_1ma_ua (120.97 µA) agreed within 0.3 % with a hand sum (121.25 µA) of the branch currents: the VIN current of cpldo_core at an operating point with VCP held at the bench's vcp_1ma_v, less the load, plus the VIN current of the pump half alone from the same settled state loaded by what the core draws from VCP, less the string current that returns into VOUT (15.44 + 106.25 - 0.44 µA, with 30.39 µA drawn from VCP). f_cco_10ma_mhz (7.7249 MHz) agreed within 0.01 % with 20 periods counted by ngspice's own meas between the first and the 21st rising edge after 8 µs. The test asserts 10 % and 1 %.
+Two figures were compared with a second computation in tests/test_regulator_hand.py, on the dc bench at tt, in a run of 2026-12-23 on the committed design. iq_1ma_ua (120.55 µA) agreed within 0.3 % with a hand sum (120.84 µA) of the branch currents: the VIN current of cpldo_core at an operating point with VCP held at the bench's vcp_1ma_v, less the load, plus the VIN current of the pump half alone from the same settled state loaded by what the core draws from VCP, less the string current that returns into VOUT (15.44 + 105.86 - 0.46 µA, with 30.20 µA drawn from VCP). f_cco_10ma_mhz (7.7409 MHz) agreed within 0.02 % with 20 periods counted by ngspice's own meas between the first and the 21st rising edge after 8 µs. The test asserts 10 % and 1 %. The same file compares the step bench's q_ng_pc and noload_mv with a hand charge budget and with the dc bench's ripple (doc/step.md).
 
 ## Loop gain with VCP held
 
-The sign-off loop bench is not built yet. Until it is, `make loopgain` runs an AC analysis of cpldo_core at every corner and both loads, with the loop broken by a voltage source between VOUT and SENSE, T = -V(VOUT)/V(SENSE). VCP's level is held through 1 H at the dc bench's vcp_1ma_v, and at AC the pump is its output resistance, 20 kΩ (1/(2 f Cfly) at 6 MHz and 4 pF), with CR of 20 pF to VOUT. Holding VCP ideally overstated the margin by about 10° at ff_hot in the review of this design. The figures below are from `make loopgain` of 2026-12-23 on the committed design.
+The sign-off loop bench is not built yet. Until it is, `make loopgain` runs an AC analysis of cpldo_core at every corner and both loads, with the loop broken by a voltage source between VOUT and SENSE, T = -V(VOUT)/V(SENSE). VCP's level is held through 1 H at the dc bench's vcp_1ma_v, and at AC the pump is its output resistance, 20 kΩ (1/(2 f Cfly) at 6 MHz and 4 pF), with CR of the design point (40 pF) to VOUT. Holding VCP ideally overstated the margin by about 10° at ff_hot in the review of the first design. The figures below are from `make loopgain` of 2026-12-23 on the design with MP at L 0.3 µm, C2 of 5 pF and CR of 40 pF.
 
 | Corner | Load | DC gain | Unity-gain frequency | Phase margin | Gain margin |
 |---|---|---|---|---|---|
-| tt | 1 mA | 51.8 dB | 3.09 MHz | 89.8° | 19.1 dB |
-| tt | 10 mA | 50.0 dB | 2.96 MHz | 92.5° | 25.0 dB |
-| ss_cold | 1 mA | 53.9 dB | 3.70 MHz | 90.4° | 18.8 dB |
-| ss_cold | 10 mA | 52.6 dB | 3.57 MHz | 93.4° | 25.1 dB |
-| ff_hot | 1 mA | 42.5 dB | 2.45 MHz | 87.8° | 20.3 dB |
-| ff_hot | 10 mA | 39.3 dB | 2.13 MHz | 86.7° | 27.5 dB |
+| tt | 1 mA | 51.8 dB | 4.76 MHz | 104.3° | 12.2 dB |
+| tt | 10 mA | 50.2 dB | 5.14 MHz | 109.3° | 17.2 dB |
+| ss_cold | 1 mA | 53.8 dB | 5.37 MHz | 103.1° | 12.9 dB |
+| ss_cold | 10 mA | 52.6 dB | 5.54 MHz | 108.4° | 18.8 dB |
+| ff_hot | 1 mA | 42.4 dB | 3.75 MHz | 106.4° | 12.8 dB |
+| ff_hot | 10 mA | 39.2 dB | 3.42 MHz | 110.4° | 18.7 dB |
 
-CM and RM were derived again with the first stage's own poles in the AC run, with VCP held ideally and the pull-up drive still without standing current. The loop gain-bandwidth k·gm1/CM, with k = 0.5, gm1 near 50 µS at 2 µA and CM of 1 pF, is about 4 MHz, and the follower and CL bring the crossover to 2 to 3 MHz. The gate capacitance of M1 (W 40 µm, L 2 µm) with the 300 kΩ of the divider put a pole near the crossover, and without CF the margin was 42°. CF of 0.5 pF gave 59° at ff_hot, 0.3 pF gave 63°, and with CF of 0.3 pF RM of 5, 10, 15, 20 and 30 kΩ gave 63, 67, 70, 73 and 79° at ff_hot and 10 mA. RM of 15 kΩ was chosen, which put the zero of CM below the crossover without a doublet far below it. The pull-up drive, which now carries a standing current, adds a path from FB to NG that bypasses CM and raises the margin to the figures above.
+CM and RM were derived again with the first stage's own poles in the AC run, with VCP held ideally and the pull-up drive still without standing current. The loop gain-bandwidth k·gm1/CM, with k = 0.5, gm1 near 50 µS at 2 µA and CM of 1 pF, is about 4 MHz, and the follower and CL bring the crossover to 2 to 3 MHz. The gate capacitance of M1 (W 40 µm, L 2 µm) with the 300 kΩ of the divider put a pole near the crossover, and without CF the margin was 42°. CF of 0.5 pF gave 59° at ff_hot, 0.3 pF gave 63°, and with CF of 0.3 pF RM of 5, 10, 15, 20 and 30 kΩ gave 63, 67, 70, 73 and 79° at ff_hot and 10 mA. RM of 15 kΩ was chosen, which put the zero of CM below the crossover without a doublet far below it. The pull-up drive, which carries a standing current, adds a path from FB to NG that bypasses CM. With the first design (MP at L 0.5 µm, C2 of 10 pF, CR of 20 pF, the drive at half its gain) the margin was 86.7 to 93.4° and the gain margin 18.8 to 27.5 dB. The smaller C2 and gate capacitance of MP and the stronger drive raised the crossover to 3.4 to 5.5 MHz, the phase there above 90°, and lowered the gain margin to 12.2 dB at tt and 1 mA.
 
 ## Departures from the architecture
 
@@ -103,10 +105,13 @@ CM and RM were derived again with the first stage's own poles in the AC run, wit
 | M3, M4 | W 4 µm, L 2 µm | W 6 µm, L 4 µm | mismatch |
 | RM | 5 kΩ | 15 kΩ | phase margin with the first stage's own poles |
 | Bias | referenced to VREF | an amplifier holding VREF across 600 kΩ, biased from a resistor to VIN | no start-up circuit is needed |
-| MU's drive | a small pair on FB and VREF mirrored up, near cut-off at rest | a pair with a wider VREF side, less a fixed current, mirrored up 10 to 1 | MU rests at a few µA and reaches 60 µA with the pair switched |
+| MU's drive | a small pair on FB and VREF mirrored up, near cut-off at rest | a pair of 2 to 5 units, less a fixed current, mirrored up 20 to 1 | MU rests at a few µA and the drive has the gain that the undershoot row needs (doc/step.md) |
+| MP | L 0.5 µm, swept from 0.3 to 0.5 µm by the optimiser | L 0.3 µm | the least gate charge for the undershoot row |
+| C2 | 10 pF, two 20 pF MIMs in series | 5 pF, two 10 pF MIMs in series | NG needs less charge in the load step |
+| CR | 20 pF | 40 pF | VCP sags less in the load step, and the smaller C2 gives back the area |
 | MP in cpldo | 200 fingers | one instance with nf = 200 | half the analysis time, the same VGS and gate capacitance |
 | dc bench | VIN ramps in 10 µs | starts from a settled state at the corner's supply | the pump loop needs about 30 µs to settle, the dc bench about 40 s of CPU |
 
 ## Cost
 
-One run of each bench took, in `signoff sim` of 2026-12-23 with eight runs side by side on an 8-core machine, one ngspice thread each: dc 35 to 44 s of analysis time, start 51 to 58 s, stress 307 to 327 s for its two transients, settle about 80 s. A pump cycle of the whole schematic costs about 0.25 s at a 1 ns largest step (dc bench at tt, 14 µs at about 8 MHz), against 0.58 s for the pump half alone at 0.2 ns. With the 200 fingers of MP repeated, the same transient took 386 s for 30 µs at 0.2 ns, against 191 s with nf = 200. doc/flow.md gives the time of the whole signoff run and of CI.
+One run of each bench took, in `signoff sim` of 2026-12-23 with eight runs side by side on an 8-core machine, one ngspice thread each: dc 35 to 44 s of analysis time, start 51 to 58 s, stress 307 to 327 s for its two transients, settle about 80 s (first design). The step bench took 28 to 33 s of elapsed time for its two transients in `signoff run` of 2026-12-23 on the present design. A pump cycle of the whole schematic costs about 0.25 s at a 1 ns largest step (dc bench at tt, 14 µs at about 8 MHz), against 0.58 s for the pump half alone at 0.2 ns. With the 200 fingers of MP repeated, the same transient took 386 s for 30 µs at 0.2 ns, against 191 s with nf = 200. doc/flow.md gives the time of the whole signoff run and of CI.
