@@ -219,9 +219,9 @@ def printed(output, name):
 
 
 FINGER = """\
-one finger of nfet_01v8_lvt, W 10 um, L 0.5 um
+one finger of nfet_01v8_lvt, W 10 um, L {l} um
 {header}
-Xm drain gate source source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+Xm drain gate source source sky130_fd_pr__nfet_01v8_lvt w=10 l={l}
 Vdrain drain 0 1.8
 Vgate gate 0 1.83
 Vsource source 0 1.2
@@ -235,21 +235,23 @@ op
 """
 
 
-def test_continuous_model_matches_card(tmp_path):
+# L 0.5 um was the first design point, and L 0.3 um is the present one, whose bin differs
+@pytest.mark.parametrize("l, bin", [(0.5, 4), (0.3, 5)])
+def test_continuous_model_matches_card(tmp_path, l, bin):
     header = tt_header()
     instance = "m.xm.msky130_fd_pr__nfet_01v8_lvt"
-    output = ngspice(tmp_path, FINGER.format(header=header, prints=f"showmod {instance} : toxe"))
+    output = ngspice(tmp_path, FINGER.format(header=header, l=l, prints=f"showmod {instance} : toxe"))
     names = re.findall(r"^\s*model\s+(\S+)\s*$", output, re.MULTILINE)
     assert len(names) == 1, f"no single model shown for {instance}:\n{output}"
     model = names[0]
 
     keys = handcalc.GATE_PARAMETERS + GEOMETRY
     prints = "\n".join(f"print @{model}[{key}]" for key in keys)
-    output = ngspice(tmp_path, FINGER.format(header=header, prints=prints))
+    output = ngspice(tmp_path, FINGER.format(header=header, l=l, prints=prints))
     simulated = {key: printed(output, f"@{model}[{key}]") for key in keys}
 
-    card = handcalc.find_bin(handcalc.model_card(), 10.0, 0.5)
-    assert card.name == f"{MODEL}.4"
+    card = handcalc.find_bin(handcalc.model_card(), 10.0, l)
+    assert card.name == f"{MODEL}.{bin}"
     for key, value in handcalc.gate_parameters(card).items():
         assert simulated[key] == pytest.approx(value, rel=1e-9, abs=0), key
     for key in GEOMETRY:

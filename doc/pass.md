@@ -76,7 +76,7 @@ In saturation the gate sees two thirds of the oxide capacitance of the channel a
 | drain overlap, 200 × (cgdo + cf) × Weff | 0.476 pF |
 | total | 3.997 pF |
 
-The sign-off benches run the kit's continuous models, not the tt card, and ngspice takes nlowvt_model.6 for this device. tests/test_handcalc.py checks with ngspice's own `showmod` that at tt both give the same toxe, epsrox, dlc, dwc, cgso, cgdo and cf, but it does so for one finger at L 0.5 µm (model.4), and the check has not been made at L 0.3 µm. At the other corners the continuous models scale cgso and cgdo by the corner's oxide ratio.
+The sign-off benches run the kit's continuous models, not the tt card, and ngspice takes nlowvt_model.6 for this device. tests/test_handcalc.py checks with ngspice's own `showmod` that at tt both give the same toxe, epsrox, dlc, dwc, cgso, cgdo and cf, for one finger at L 0.3 µm (model.5) and at L 0.5 µm (model.4). At the other corners the continuous models scale cgso and cgdo by the corner's oxide ratio.
 
 The same test file simulates MP at 10 mA at tt with the continuous models of the sign-off header and drives first the gate and then the drain at 1 MHz. At 10 mA the gate sits at 1.825 V, 25 mV above the drain, and MP runs in moderate inversion (VGS - VTH about 0.08 V, 0.624 V less 0.545 V). The hand figure leaves out Cgb, the charge-centroid reduction of Cox and the bias-dependent overlap (cgsl, cgdl), and takes two thirds for Cgs. The low Cgs outweighs the rest, so ngspice lies 2.3 % below the hand total, and only cgsl and cgdl, at most 0.092 pF or 2.3 % of the total, can lift it above the hand figure. The parts of the operating point were read at L 0.5 µm only (2026-12-22), where ngspice put the intrinsic Cgs and Cgd 16 % below the two-thirds figure, Cgb at 0.54 pF and cgsl and cgdl at 0.09 pF. The gate capacitance must therefore lie between 0.90 and 1.02 of the hand total, and the drain capacitance between 1.00 and 1.15 of the drain overlap, because cgdl raises the drain figure at this bias and the intrinsic Cgd of saturation adds 0.5 %. The table below is from the same pytest run.
 
