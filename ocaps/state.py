@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ocaps import limits as specification
+from ocaps.measure import pump
 
 DEFAULT_LIMITS = Path("signoff/cpldo.limits.toml")
 DEFAULT_NETLIST = Path("build/netlist/cpldo.spice")
@@ -80,15 +81,12 @@ def snapshot(raw):
 
 def settled_mean(raw, time, wave):
     """Time mean of a node over the last HELD_WINDOW of the run, which design benches hold VCP at."""
-    if time is None or len(time) != len(wave) or len(time) < 2:
-        raise StateError(f"{raw}: no time vector that matches v({HELD})")
-    start = time[-1] - HELD_WINDOW
-    if start < time[0] or np.any(np.diff(time) < 0):
-        raise StateError(f"{raw}: the run is shorter than {HELD_WINDOW * 1e6:g} us or its time does not rise")
-    inside = time > start
-    grid = np.concatenate(([start], time[inside]))
-    samples = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
-    return float(np.trapezoid(samples, grid) / HELD_WINDOW)
+    if time is None:
+        raise StateError(f"{raw}: no time vector")
+    try:
+        return pump.mean(time, wave, time[-1] - HELD_WINDOW, time[-1], name=f"v({HELD})")
+    except pump.MeasureError as error:
+        raise StateError(f"{raw}: the mean of the last {HELD_WINDOW * 1e6:g} us: {error}") from None
 
 
 def choose(supplies, values):

@@ -111,7 +111,7 @@ def test_settle_run_shorter_than_the_held_window_fails(tmp_path):
     folder = settle_runs(tmp_path, deck=SETTLE.replace("tran 10n 3u", "tran 10n 1u"))
     net = tmp_path / "cpldo.spice"
     net.write_text("* netlist\n")
-    with pytest.raises(StateError, match="shorter than 2 us"):
+    with pytest.raises(StateError, match="the mean of the last 2 us"):
         state.table(folder, LIMITS, net)
 
 
