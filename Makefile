@@ -11,7 +11,7 @@ PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain state step-held test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held test clean
 
 all: signoff
 
@@ -77,14 +77,20 @@ pump: netlist | venv
 	signoff sim signoff/cpldo.toml cco --schematic --out $(PUMP)/cco
 	$(PY) -m ocaps.pumpreport $(PUMP)/sim $(PUMP)/crossing $(PUMP)/cco --out $(PUMP)/report.md
 
-# design-time AC loop gain of the amplifier with VCP held at the dc bench's settled values at 1 mA
-VCP_HELD := --vcp tt=2.145 --vcp ss_cold=2.305 --vcp ff_hot=1.900
+# design-time AC loop gain of the amplifier with VCP held at vcp_settled of the state table
 loopgain: netlist | venv
-	$(PY) -m ocaps.loopgain build/netlist/cpldo_core.spice $(VCP_HELD) --out build/regulator/loopgain
+	$(PY) -m ocaps.loopgain build/netlist/cpldo_core.spice --out build/regulator/loopgain
 
 # design-time step bench with VCP held at its settled mean, beside the sign-off step bench
 step-held: netlist | venv
 	signoff sim signoff/cpldo.toml step_held --schematic --out build/step_held
+
+# design-time runs at the crossings of the specification's ranges: the dc bench after its own settling, and the stress bench
+CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_cold_rc_high,ff_hot_rc_low,ff_hot_rc_high
+crossings: netlist | venv
+	signoff sim signoff/crossings.toml dc_crossing --schematic --out build/crossings/dc
+	signoff sim signoff/crossings.toml stress --schematic --corner $(CROSSINGS) --out build/crossings/stress
+	signoff sim signoff/cpldo.toml dc --schematic --corner ff_hot --samples 40 --out build/crossings/mismatch_ff
 
 # the settled state that the dc and step benches start from, regenerated after every change of the regulator's netlist
 state: netlist | venv

@@ -1,11 +1,11 @@
-step: the regulator from its settled state at 1 mA, the load rises to 10 mA in 100 ns, then the same run with no step
+step: the regulator from its settled state at 1 mA, the load rises to 10 mA in 100 ns and falls back to 1 mA, then the same run with no step
 Xdut vin vout vout vref vss cpldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
 Vss vss 0 0
 .param after=10m
 Vload vout load 0
-Iload load vss pwl(0 1m 2.5u 1m 2.6u {after})
+Iload load vss pwl(0 1m 2.5u 1m 2.6u {after} 8u {after} 8.1u 1m)
 .include "$ROOT/benches/state/cpldo.ic"
 .option method=gear
 .control
@@ -15,7 +15,7 @@ save v(vout) v(xdut.vcp) v(xdut.xcore.ng) v(xdut.xcore.xamp.s6) v(xdut.xpump.vdd
 + @m.xdut.xcore.xamp.xmu_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xamp.xmu_1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xamp.xmu_2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xamp.xmu_3.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xamp.xmu_4.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 8u
+tran 1n 10u
 write step.raw
 alterparam after=1m
 reset

@@ -5,7 +5,7 @@ Vref vref 0 0.6
 Vss vss 0 0
 .param after=10m
 Vload vout load 0
-Iload load vss pwl(0 1m 2.5u 1m 2.6u {after})
+Iload load vss pwl(0 1m 2.5u 1m 2.6u {after} 8u {after} 8.1u 1m)
 .include "$ROOT/benches/state/cpldo.ic"
 * the pump still drives VCP, and the source on the inner node takes what it delivers
 Vhold xdut.vcp 0 {vcp_settled}
@@ -17,7 +17,7 @@ save v(vout) v(xdut.vcp) v(xdut.xcore.ng) v(xdut.xcore.xamp.s6) v(xdut.xpump.vdd
 + @m.xdut.xcore.xamp.xmu_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xamp.xmu_1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xamp.xmu_2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xamp.xmu_3.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xamp.xmu_4.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 8u
+tran 1n 10u
 write step.raw
 alterparam after=1m
 reset

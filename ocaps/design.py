@@ -42,6 +42,10 @@ SECTION_DEVICES = {
     "rf3": RESISTOR,
     "mf2_mf3": "pfet_01v8_lvt",
     "selector": "pfet_01v8_lvt",
+    "first_buffer_n": "nfet_01v8",
+    "first_buffer_p": "pfet_01v8",
+    "buffer_n": "nfet_01v8",
+    "buffer_p": "pfet_01v8",
     "clock_driver_n": "nfet_01v8",
     "clock_driver_p": "pfet_01v8",
     "gate_driver_n": "nfet_01v8",
@@ -57,6 +61,12 @@ SECTION_DEVICES = {
     "cco_bias": "pfet_01v8_lvt",
     "cco_share": "nfet_01v8",
     "cco_floor": "nfet_01v8",
+    "cco_bias_mirror": "nfet_01v8",
+    "cco_bias_reference": "pfet_01v8_lvt",
+    "cco_sense_mirror": "nfet_01v8",
+    "cco_share_mirror": "nfet_01v8",
+    "cco_reference_p": "pfet_01v8_lvt",
+    "cco_reference_n": "nfet_01v8",
     "prereg_pass": "pfet_01v8_lvt",
     "prereg_pair": "pfet_01v8_lvt",
     "r_pull_down": RESISTOR,
@@ -64,6 +74,11 @@ SECTION_DEVICES = {
     "r_prereg_bottom": RESISTOR,
     "r_prereg_bias": RESISTOR,
     "cc_prereg": CAPACITOR,
+    "prereg_bias_diode": "pfet_01v8_lvt",
+    "prereg_tail": "pfet_01v8_lvt",
+    "prereg_mirror_n": "nfet_01v8",
+    "prereg_mirror_p": "pfet_01v8_lvt",
+    "prereg_pull_up": "pfet_01v8_lvt",
     "decap": "nfet_01v8",
     "r_cmmid": RESISTOR,
     "cf": CAPACITOR,
@@ -84,6 +99,9 @@ SECTION_DEVICES = {
     "mu_cascode": "nfet_01v8",
     "mu_diode": "pfet_01v8_lvt",
 }
+
+# cpldo_pump draws one stage of two branches
+PUMP_STAGES = 1
 
 # the pre-regulator divider compares VDDP with VREF
 VREF_V = 0.6
@@ -106,7 +124,16 @@ class Mosfet:
     device: str
     w: float
     l: float
+
+
+@dataclass(frozen=True)
+class FingeredMosfet(Mosfet):
     fingers: int
+
+
+@dataclass(frozen=True)
+class RepeatedMosfet(Mosfet):
+    units: int
 
 
 @dataclass(frozen=True)
@@ -131,6 +158,7 @@ class Choice:
     cco_stages: int
     cco_fmin_mhz: float
     cco_fmax_mhz: float
+    cco_loop_mhz: float
     vddp_v: float
 
 
@@ -139,7 +167,7 @@ class Design:
     source: Path
     kit: str
     choice: Choice
-    mp: Mosfet
+    mp: FingeredMosfet
     cl: Capacitor
     rg: Resistor
     c2: Capacitor
@@ -150,9 +178,9 @@ class Design:
     r2: Resistor
     m1_m2: Mosfet
     m3_m4: Mosfet
-    m5: Mosfet
+    m5: RepeatedMosfet
     m6_m7: Mosfet
-    mu: Mosfet
+    mu: RepeatedMosfet
     pump_switch: Mosfet
     cfly: Capacitor
     cr: Capacitor
@@ -161,6 +189,10 @@ class Design:
     rf3: Resistor
     mf2_mf3: Mosfet
     selector: Mosfet
+    first_buffer_n: Mosfet
+    first_buffer_p: Mosfet
+    buffer_n: Mosfet
+    buffer_p: Mosfet
     clock_driver_n: Mosfet
     clock_driver_p: Mosfet
     gate_driver_n: Mosfet
@@ -176,6 +208,12 @@ class Design:
     cco_bias: Mosfet
     cco_share: Mosfet
     cco_floor: Mosfet
+    cco_bias_mirror: Mosfet
+    cco_bias_reference: Mosfet
+    cco_sense_mirror: Mosfet
+    cco_share_mirror: Mosfet
+    cco_reference_p: Mosfet
+    cco_reference_n: Mosfet
     prereg_pass: Mosfet
     prereg_pair: Mosfet
     r_pull_down: Resistor
@@ -183,7 +221,12 @@ class Design:
     r_prereg_bottom: Resistor
     r_prereg_bias: Resistor
     cc_prereg: Capacitor
-    decap: Mosfet
+    prereg_bias_diode: Mosfet
+    prereg_tail: Mosfet
+    prereg_mirror_n: Mosfet
+    prereg_mirror_p: Mosfet
+    prereg_pull_up: Mosfet
+    decap: RepeatedMosfet
     r_cmmid: Resistor
     cf: Capacitor
     r_bias: Resistor
@@ -194,12 +237,12 @@ class Design:
     bias_follower: Mosfet
     bias_diode: Mosfet
     bias_sink: Mosfet
-    drive_pair: Mosfet
-    drive_reference: Mosfet
-    drive_tail: Mosfet
-    drive_subtract: Mosfet
+    drive_pair: RepeatedMosfet
+    drive_reference: RepeatedMosfet
+    drive_tail: RepeatedMosfet
+    drive_subtract: RepeatedMosfet
     drive_diode: Mosfet
-    drive_mirror: Mosfet
+    drive_mirror: RepeatedMosfet
     mu_cascode: Mosfet
     mu_diode: Mosfet
 
@@ -207,11 +250,7 @@ class Design:
         return {name: getattr(self, name) for name in SECTION_DEVICES}
 
 
-DEVICE_CLASSES = {
-    **dict.fromkeys(MIN_LENGTH_UM, Mosfet),
-    RESISTOR: Resistor,
-    CAPACITOR: Capacitor,
-}
+SECTION_KINDS = {field.name: field.type for field in fields(Design) if field.name in SECTION_DEVICES}
 
 
 def load(path):
@@ -242,12 +281,7 @@ def _design(path, data):
             raise DesignError(path, key, "unknown key")
 
     choice = Choice(**_read_table(path, data, "choice", Choice))
-    if choice.cco_fmin_mhz >= choice.cco_fmax_mhz:
-        raise DesignError(
-            path,
-            "choice.cco_fmax_mhz",
-            f"{choice.cco_fmax_mhz} MHz is not above choice.cco_fmin_mhz ({choice.cco_fmin_mhz} MHz)",
-        )
+    _check_choice(path, choice)
 
     devices = {name: _device(path, data, name) for name in SECTION_DEVICES}
 
@@ -263,6 +297,30 @@ def _design(path, data):
     return Design(source=path, kit=KIT, choice=choice, **devices)
 
 
+def _check_choice(path, choice):
+    if choice.pump_stages != PUMP_STAGES:
+        raise DesignError(
+            path, "choice.pump_stages", f"must be {PUMP_STAGES}, the stages that cpldo_pump draws, got {choice.pump_stages}"
+        )
+    if choice.cco_stages < 3 or choice.cco_stages % 2 == 0:
+        raise DesignError(
+            path, "choice.cco_stages", f"a ring oscillates with an odd count of 3 or more, got {choice.cco_stages}"
+        )
+    if choice.cco_fmin_mhz >= choice.cco_fmax_mhz:
+        raise DesignError(
+            path,
+            "choice.cco_fmax_mhz",
+            f"{choice.cco_fmax_mhz} MHz is not above choice.cco_fmin_mhz ({choice.cco_fmin_mhz} MHz)",
+        )
+    if not choice.cco_fmin_mhz <= choice.cco_loop_mhz <= choice.cco_fmax_mhz:
+        raise DesignError(
+            path,
+            "choice.cco_loop_mhz",
+            f"{choice.cco_loop_mhz} MHz lies outside choice.cco_fmin_mhz to choice.cco_fmax_mhz "
+            f"({choice.cco_fmin_mhz} to {choice.cco_fmax_mhz} MHz)",
+        )
+
+
 def _device(path, data, name):
     table = _table(path, data, name)
     expected = SECTION_DEVICES[name]
@@ -271,13 +329,13 @@ def _device(path, data, name):
     if table["device"] != expected:
         raise DesignError(path, f"{name}.device", f"must be {expected}, got {_show(table['device'])}")
 
-    kind = DEVICE_CLASSES[expected]
+    kind = SECTION_KINDS[name]
     device = kind(**_read_table(path, data, name, kind))
     if kind is Resistor and device.w < RESISTOR_MIN_WIDTH_UM:
         raise DesignError(
             path, f"{name}.w", f"{device.w} um is below the kit minimum of {RESISTOR_MIN_WIDTH_UM} um for {expected}"
         )
-    if kind is Mosfet:
+    if isinstance(device, Mosfet):
         for key, value, minimum in (
             ("l", device.l, MIN_LENGTH_UM[expected]),
             ("w", device.w, MIN_WIDTH_UM[expected]),
@@ -336,7 +394,8 @@ def _value(path, key, value, kind):
 
     if value <= 0:
         raise DesignError(path, key, f"must be positive, got {_show(value)}")
-    return kind(value)
+    # A number keeps its TOML type, so that a size appears in the netlist as it is written (w = 1 as w=1).
+    return value
 
 
 def _show(value):

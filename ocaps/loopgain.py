@@ -11,16 +11,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ocaps import design, limits, sim
+from ocaps import design, limits, sim, state
 
 CELL = "cpldo_core"
 PORTS = ("VIN", "VCP", "VOUT", "SENSE", "VREF", "VSS")
-VREF_V = 0.6
 LOADS_MA = (1.0, 10.0)
 JOBS = 2
-# output resistance of the pump, 1/(2 f Cfly) at 6 MHz with 4 pF; its reservoir CR comes from the design point
-PUMP_KOHM = 20.0
 DESIGN = Path("designs/cpldo.toml")
+STATE = Path("benches/state/cpldo.ic")
+# AC ground of the pump's output resistance, whose reactance at 1 kHz is below 1 % of that resistance
+PUMP_GROUND_UF = 1.0
+# the operating point starts with NG this far above VOUT, about the gate-source voltage of MP
+NG_START_V = 0.6
 MIN_POINTS = 10
 DATA = "loopgain.txt"
 COLUMNS = ("frequency", "loop_re", "loop_im", "out_re", "out_im", "out_dc")
@@ -41,8 +43,8 @@ class Margins(NamedTuple):
     dc_gain_db: float
     ugf: float
     pm: float
-    gm_db: float | None
-    gm_frequency: float | None
+    gain_margin_db: float | None
+    gain_margin_frequency: float | None
     crossings: tuple
 
 
@@ -56,11 +58,12 @@ class Data(NamedTuple):
 class Result(NamedTuple):
     corner: str
     load_ma: float
+    vcp_v: float
     vout_v: float
     dc_gain_db: float
     ugf_mhz: float
     pm_deg: float
-    gm_db: float | None
+    gain_margin_db: float | None
     crossings: tuple
 
 
@@ -105,24 +108,24 @@ def margins(freq, t, *, name="loop gain"):
 
     # gain margin above the highest crossing
     at, reached, after = crossings[-1]
-    gm_db = gm_frequency = None
+    gain_margin_db = gain_margin_frequency = None
     if reached <= -180:
-        gm_db, gm_frequency = 0.0, 10**at
+        gain_margin_db, gain_margin_frequency = 0.0, 10**at
     else:
         points = [(at, reached, 0.0)] + [(logf[k], phase[k], level[k]) for k in range(after, len(freq))]
         for (x0, p0, m0), (x1, p1, m1) in zip(points, points[1:]):
             if p1 <= -180:
                 fraction = (p0 + 180) / (p0 - p1)
-                gm_db = -20 * (m0 + fraction * (m1 - m0))
-                gm_frequency = 10 ** (x0 + fraction * (x1 - x0))
+                gain_margin_db = -20 * (m0 + fraction * (m1 - m0))
+                gain_margin_frequency = 10 ** (x0 + fraction * (x1 - x0))
                 break
 
     return Margins(
         dc_gain_db=20 * float(level[0]),
         ugf=float(10 ** crossings[worst][0]),
         pm=float(180 + crossings[worst][1]),
-        gm_db=None if gm_db is None else float(gm_db),
-        gm_frequency=None if gm_frequency is None else float(gm_frequency),
+        gain_margin_db=None if gain_margin_db is None else float(gain_margin_db),
+        gain_margin_frequency=None if gain_margin_frequency is None else float(gain_margin_frequency),
         crossings=tuple(Crossing(float(10**x), float(180 + p)) for x, p, _ in crossings),
     )
 
@@ -181,10 +184,16 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 """
 
 
-def deck(netlist, corner, load_ma, vcp_v, cr_pf, pump_kohm=None, limits_file=limits.LIMITS):
+def pump_kohm(point):
+    """Output resistance of the one-stage two-branch pump, 1/(2 f Cfly) with the CCO at its loop frequency."""
+    return 1 / (2 * point.choice.cco_loop_mhz * 1e6 * point.cfly.c_pf * 1e-12) / 1e3
+
+
+def deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits.LIMITS):
     """ngspice deck of the AC loop gain of cpldo_core with VCP held and the loop broken at SENSE."""
-    pump_kohm = _positive(PUMP_KOHM if pump_kohm is None else pump_kohm, "pump output resistance")
-    cr_pf = _positive(cr_pf, "CR")
+    resistance = _positive(pump_kohm(point), "pump output resistance")
+    reservoir = _positive(point.cr.c_pf, "CR")
+    vout = design.VREF_V * (1 + point.r1.r_kohm / point.r2.r_kohm)
     netlist = Path(netlist).resolve()
     setting = _corner(corner, limits_file)
     load_ma = _positive(load_ma, "load")
@@ -199,14 +208,14 @@ def deck(netlist, corner, load_ma, vcp_v, cr_pf, pump_kohm=None, limits_file=lim
         # VCP's level comes through 1 H, so that at AC the pump is its output resistance and CR to VOUT
         + f"Vcp vcphold 0 dc {vcp_v:g}\n"
         + "Lhold vcphold vcp 1\n"
-        + f"Rpump vcp pumpac {pump_kohm:g}k\n"
-        + "Cpump pumpac 0 1u\n"
-        + f"Creservoir vcp vout {cr_pf:g}p\n"
-        + f"Vref vref 0 dc {VREF_V:g}\n"
+        + f"Rpump vcp pumpac {resistance:g}k\n"
+        + f"Cpump pumpac 0 {PUMP_GROUND_UF:g}u\n"
+        + f"Creservoir vcp vout {reservoir:g}p\n"
+        + f"Vref vref 0 dc {design.VREF_V:g}\n"
         + "Vinj sense vout dc 0 ac 1\n"
         + f"Iload vout 0 dc {load_ma:g}m\n"
         # at ss, -40 C and 10 mA the operating point needs a start near regulation, or gmin stepping overflows
-        + f".nodeset v(vout)={2 * VREF_V:g} v(xdut.ng)={2 * VREF_V + 0.6:g}\n\n"
+        + f".nodeset v(vout)={vout:g} v(xdut.ng)={vout + NG_START_V:g}\n\n"
         + analysis()
         + ".end\n"
     )
@@ -312,33 +321,35 @@ def measure(folder, text, name):
     return margins(data.frequency, data.loop, name=f"{folder / DATA} ({name})"), data
 
 
-def run(netlist, corner, load_ma, vcp_v, folder, cr_pf, limits_file=limits.LIMITS):
-    text = deck(netlist, corner, load_ma, vcp_v, cr_pf, limits_file=limits_file)
+def run(netlist, corner, load_ma, vcp_v, folder, point, limits_file=limits.LIMITS):
+    text = deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits_file)
     found, data = measure(folder, text, f"{corner}, {load_ma:g} mA")
     return Result(
         corner=corner,
         load_ma=float(load_ma),
+        vcp_v=float(vcp_v),
         vout_v=data.vout,
         dc_gain_db=found.dc_gain_db,
         ugf_mhz=found.ugf / 1e6,
         pm_deg=found.pm,
-        gm_db=found.gm_db,
+        gain_margin_db=found.gain_margin_db,
         crossings=found.crossings,
     )
 
 
-def table(results, command):
+def table(results, command, held):
     lines = [
         f"Generated by `{command}`.",
         "",
-        "| Corner | Load (mA) | VOUT (V) | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin (°) | Gain margin (dB) |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Load (mA) | VCP (V) | VOUT (V) | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin (°) "
+        "| Gain margin (dB) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        gain_margin = "not reached" if result.gm_db is None else f"{result.gm_db:.1f}"
+        gain_margin = "not reached" if result.gain_margin_db is None else f"{result.gain_margin_db:.1f}"
         lines.append(
-            f"| {result.corner} | {result.load_ma:g} | {result.vout_v:.4f} | {result.dc_gain_db:.1f} | "
-            f"{result.ugf_mhz:.3f} | {result.pm_deg:.1f} | {gain_margin} |"
+            f"| {result.corner} | {result.load_ma:g} | {result.vcp_v:.4f} | {result.vout_v:.4f} | "
+            f"{result.dc_gain_db:.1f} | {result.ugf_mhz:.3f} | {result.pm_deg:.1f} | {gain_margin} |"
         )
     notes = [result for result in results if len(result.crossings) > 1]
     if notes:
@@ -349,8 +360,8 @@ def table(results, command):
             f"At {result.corner} and {result.load_ma:g} mA, |T| falls through 1 at {each}, "
             "and the table gives the smallest phase margin."
         )
-    lines += ["", "The DC gain is the gain at 1 kHz, the lowest frequency of the sweep."]
-    if any(result.gm_db is None for result in results):
+    lines += ["", f"VCP is held at {held}.", "", "The DC gain is the gain at 1 kHz, the lowest frequency of the sweep."]
+    if any(result.gain_margin_db is None for result in results):
         lines += ["", "A gain margin that is not reached means that the phase stays above -180° up to 1 GHz."]
     return "\n".join(lines) + "\n"
 
@@ -383,29 +394,44 @@ def main(argv=None):
         description=f"AC loop gain of {CELL} with VCP held, at every corner and load.",
     )
     parser.add_argument("netlist", type=Path, help=f"netlist that defines {CELL}")
-    parser.add_argument("--vcp", action="append", metavar="CORNER=VOLTS", help="VCP held at a corner, once per corner")
+    parser.add_argument(
+        "--vcp",
+        action="append",
+        metavar="CORNER=VOLTS",
+        help="VCP held at a corner, once per corner (default vcp_settled of the state table)",
+    )
     parser.add_argument("--load", action="append", type=float, metavar="MA", help="load current in mA (default 1 and 10)")
     parser.add_argument("--out", type=Path, required=True, help="folder of the runs and of loopgain.md")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time (default {JOBS})")
     parser.add_argument("--limits", type=Path, default=limits.LIMITS, help="limits file that holds the corners")
-    parser.add_argument("--design", type=Path, default=DESIGN, help=f"design point that gives CR (default {DESIGN})")
+    parser.add_argument(
+        "--design", type=Path, default=DESIGN, help=f"design point that gives the pump's AC model (default {DESIGN})"
+    )
+    parser.add_argument(
+        "--state", type=Path, default=STATE, help="state table whose vcp_settled holds VCP when no --vcp is given"
+    )
     arguments = parser.parse_args(argv)
 
     try:
-        cr_pf = design.load(arguments.design).cr.c_pf
+        point = design.load(arguments.design)
     except design.DesignError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         names = list(corners(arguments.limits))
-        vcp = _vcp_values(arguments.vcp, names)
+        if arguments.vcp:
+            vcp = _vcp_values(arguments.vcp, names)
+            held = "the values given by --vcp"
+        else:
+            vcp = state.held(arguments.state, arguments.limits)
+            held = f"vcp_settled of {arguments.state}"
         loads = [_positive(load, "--load") for load in arguments.load or LOADS_MA]
         if len(set(loads)) != len(loads):
             raise LoopError("--load gives a load twice")
         if arguments.jobs < 1:
             raise LoopError(f"--jobs must be at least 1, got {arguments.jobs}")
         _check_cell(arguments.netlist.resolve())
-    except LoopError as error:
+    except (LoopError, state.StateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
@@ -423,7 +449,7 @@ def main(argv=None):
         corner, load = case
         try:
             folder = arguments.out / f"{corner}_{load:g}mA"
-            return run(arguments.netlist, corner, load, vcp[corner], folder, cr_pf, arguments.limits)
+            return run(arguments.netlist, corner, load, vcp[corner], folder, point, arguments.limits)
         except (LoopError, sim.SimError) as error:
             return error
 
@@ -435,7 +461,7 @@ def main(argv=None):
     if failed:
         return 2
 
-    text = table(results, "python -m ocaps.loopgain " + shlex.join(argv))
+    text = table(results, "python -m ocaps.loopgain " + shlex.join(argv), held)
     try:
         arguments.out.mkdir(parents=True, exist_ok=True)
         report.write_text(text, encoding="utf-8")

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import jinja2
 
+from ocaps import design
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = (
     "cpldo_pass",
@@ -60,12 +62,23 @@ def diffusion(w):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-def one_finger(mosfet):
-    """A section drawn as a single instance, which must not ask for more fingers than that."""
-    if mosfet.fingers != 1:
+def one_instance(mosfet):
+    """A section drawn as one instance of one finger, which must give no count of fingers or units."""
+    for count in ("fingers", "units"):
+        if hasattr(mosfet, count):
+            raise NetlistError(
+                f"a {mosfet.device} of {mosfet.w} um by {mosfet.l} um is drawn as one instance, "
+                f"but its section gives {getattr(mosfet, count)} {count}"
+            )
+    return mosfet
+
+
+def repeated(mosfet):
+    """A section drawn as repeated instances, which must give their count as units."""
+    if not isinstance(mosfet, design.RepeatedMosfet):
         raise NetlistError(
-            f"a {mosfet.device} of {mosfet.w} um by {mosfet.l} um is drawn as one instance, "
-            f"but its section asks for {mosfet.fingers} fingers"
+            f"a {mosfet.device} of {mosfet.w} um by {mosfet.l} um is drawn as repeated units, "
+            "but its section gives no units"
         )
     return mosfet
 
@@ -77,7 +90,13 @@ def environment(templates=TEMPLATES):
         keep_trailing_newline=True,
         autoescape=False,
     )
-    env.globals.update(resistor_length=resistor_length, mim_side=mim_side, diffusion=diffusion, one_finger=one_finger)
+    env.globals.update(
+        resistor_length=resistor_length,
+        mim_side=mim_side,
+        diffusion=diffusion,
+        one_instance=one_instance,
+        repeated=repeated,
+    )
     return env
 
 

@@ -122,7 +122,9 @@ def figures(name, folder, netlist=None):
         if len(follows) == 0:
             raise BenchError(f"{raw}: VIN never passes {FOLLOW_AT_V} V")
         out["vin_less_vddp_v"] = FOLLOW_AT_V - float(np.interp(follows[0], time, vddp))
-        out["vcp_vout_max_v"] = float((vcp - vout).max())
+        # the start ends with the window, so the rest of the run is left out
+        started = time <= stop
+        out["vcp_vout_max_v"] = float((vcp - vout)[started].max())
 
     # one scan of every device, with the pump's own junctions picked out of it
     whole = stress.scan(raw, netlist, window=(start, stop))

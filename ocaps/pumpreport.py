@@ -5,10 +5,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ocaps import design
+
+DESIGN = Path("designs/cpldo.toml")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("pump_alone", "pump_loop", "pump_start")
 CROSSING = "crossing"
-TOP_MHZ = 12.0
 CCO_FIGURES = ("f_0ua_mhz", "f_2ua_mhz", "f_4ua_mhz", "f_20ua_mhz")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -95,7 +97,8 @@ def need(figures, run, name):
     return figures[name]
 
 
-def checks(runs):
+def checks(runs, top_mhz):
+    """Every check of the runs, with the CCO's top frequency top_mhz of the design point."""
     found = []
 
     def add(run, figure, limit, sense, rule):
@@ -103,8 +106,8 @@ def checks(runs):
 
     add("pump_alone ss_cold", "vcp_v", 2.4, "min", "VCP with VDDP at 1.55 V, 20 uA and the CCO at its top frequency")
     for corner in CORNERS:
-        add(f"pump_alone {corner}", "f_cco_mhz", TOP_MHZ, "max", "top frequency of the CCO")
-        add(f"cco {corner}", "f_0ua_mhz", TOP_MHZ, "max", "top frequency of the CCO, no sensed current")
+        add(f"pump_alone {corner}", "f_cco_mhz", top_mhz, "max", "top frequency of the CCO")
+        add(f"cco {corner}", "f_0ua_mhz", top_mhz, "max", "top frequency of the CCO, no sensed current")
     for run in runs:
         if run.startswith("cco "):
             continue
@@ -148,10 +151,18 @@ def main(argv=None):
     parser.add_argument("crossing", type=Path, help="--out folder of the pump_loop run at ss_cold with 1.98 V in")
     parser.add_argument("cco", type=Path, help="--out folder of signoff sim of the cco bench")
     parser.add_argument("--out", type=Path, help="write the report here as well")
+    parser.add_argument(
+        "--design", type=Path, default=DESIGN, help=f"design point that gives the CCO's top frequency (default {DESIGN})"
+    )
     arguments = parser.parse_args(argv)
     try:
+        top_mhz = design.load(arguments.design).choice.cco_fmax_mhz
+    except design.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    try:
         runs = collect(arguments.sim, arguments.crossing, arguments.cco)
-        text = table(runs, checks(runs))
+        text = table(runs, checks(runs, top_mhz))
         if arguments.out:
             arguments.out.parent.mkdir(parents=True, exist_ok=True)
             arguments.out.write_text(text, encoding="utf-8")

@@ -12,7 +12,7 @@ from ocaps.measure import pump, regulator, stress
 from ocaps.pumpbench import BenchError, read
 
 
-class Unsettled(BenchError):
+class FigureNotSettled(BenchError):
     def __init__(self, message, figure, drift_mv):
         super().__init__(message)
         self.figure = figure
@@ -34,7 +34,7 @@ class StressRun:
     stop: float
 
 
-BENCHES = ("dc", "start", "stress", "step")
+BENCHES = ("dc", "dc_crossing", "start", "stress", "step")
 
 VOUT = "v(vout)"
 VCP = "v(xdut.vcp)"
@@ -53,6 +53,11 @@ MU_UNIT = re.compile(r"xmu_\d+")
 DC_WINDOWS = {
     "1ma": Window("1 mA", 0.5e-6, 5e-6),
     "10ma": Window("10 mA", 8e-6, 14e-6),
+}
+# the same windows after a start and 40 us of settling, for the crossings of the specification's ranges
+DC_CROSSING_WINDOWS = {
+    "1ma": Window("1 mA", 40.5e-6, 45e-6),
+    "10ma": Window("10 mA", 53e-6, 59e-6),
 }
 LOAD_STEP_MA = 9.0
 DC_MIN_CYCLES = 20
@@ -73,6 +78,13 @@ STEP_BEFORE = 2e-6
 STEP_AFTER = 5e-6
 STEP_FINAL = Window("final", 7e-6, 8e-6)
 STEP_MIN_CYCLES = 4
+# the release back to 1 mA is searched for after the final window
+RELEASE_AFTER = 1.5e-6
+
+# nodes of the stress deck that must start at rest, within the sources at t = 0
+START_NODES = ("vout", "xdut.vcp", "xdut.xcore.ng", "xdut.xpump.vddp")
+START_SOURCES = ("vin", "vref")
+START_MARGIN_V = 0.1
 
 # steady window of each transient of the stress deck
 STRESS_RUNS = {
@@ -87,7 +99,7 @@ def measuring(raw, figure):
     try:
         yield
     except pump.NotSettled as error:
-        raise Unsettled(f"{raw}: {figure}: {error}", figure, 1e3 * error.drift) from None
+        raise FigureNotSettled(f"{raw}: {figure}: {error}", figure, 1e3 * error.drift) from None
     except pump.MeasureError as error:
         raise BenchError(f"{raw}: {figure}: {error}") from None
 
@@ -172,6 +184,33 @@ def dc_figures(folder, windows=None):
     return out, [f"iq_ua is at {iq_load}"]
 
 
+def release_figures(raw, time, wave, since, before, after):
+    """Overshoot of VOUT about the first fall of the load from 10 mA to 1 mA after since."""
+    later = time >= since
+    vout = wave(VOUT)
+    # the overshoot is the undershoot of the negated VOUT about the release
+    with measuring(raw, "overshoot_mv"):
+        release = regulator.step_start(time[later], wave(LOAD)[later], LOAD_AFTER_A, LOAD_BEFORE_A, LOAD)
+        rise = regulator.undershoot(time, -vout, release, before, after, VOUT)
+    out = {"overshoot_mv": 1e3 * rise.depth, "overshoot_at_ns": 1e9 * (rise.time - release)}
+    lines = [
+        f"the load release starts at {release * 1e6:.4f} us",
+        f"overshoot_mv is at {rise.time * 1e6:.4f} us, where v(vout) is {-rise.lowest:.6f} V",
+    ]
+    return out, lines
+
+
+def crossing_figures(folder, windows=None, before=None, after=None):
+    windows = windows or DC_CROSSING_WINDOWS
+    before = STEP_BEFORE if before is None else before
+    after = RELEASE_AFTER if after is None else after
+    out, lines = dc_figures(folder, windows)
+    raw = Path(folder) / "dc.raw"
+    time, wave = read(raw)
+    release, located = release_figures(raw, time, wave, windows["10ma"].stop, before, after)
+    return {**out, **release}, lines + located
+
+
 def start_figures(folder, ramp_end=None, final=None, quarter=None):
     ramp_end = RAMP_END if ramp_end is None else ramp_end
     final = final or FINAL_WINDOW
@@ -208,7 +247,32 @@ def start_figures(folder, ramp_end=None, final=None, quarter=None):
     return peak, [f"vout_peak_v is at {time[highest] * 1e6:.4f} us"]
 
 
-def stress_figures(folder, netlist=None, runs=None):
+def at_rest(raw, label, nodes=None, sources=None, margin=None):
+    """Fail when a node of nodes starts outside the sources' voltages at t = 0, widened by margin.
+
+    ngspice can converge to an operating point that no source supports,
+    and a stress figure taken from it means nothing.
+    """
+    nodes = START_NODES if nodes is None else nodes
+    sources = START_SOURCES if sources is None else sources
+    margin = START_MARGIN_V if margin is None else margin
+    needed = {node: ("the start check", "node") for node in (*sources, *nodes)}
+    try:
+        _, values = stress.read_raw(raw, needed)
+    except stress.StressError as error:
+        raise BenchError(f"max_pair_v of the {label}: {error}") from None
+    first = dict(zip(needed, values[1:, 0]))
+    low = min(0.0, *(first[source] for source in sources)) - margin
+    high = max(0.0, *(first[source] for source in sources)) + margin
+    for node in nodes:
+        if not low <= first[node] <= high:
+            raise BenchError(
+                f"{raw}: max_pair_v of the {label}: v({node}) starts at {first[node]:.4g} V, outside "
+                f"{low:.4g} to {high:.4g} V that the sources allow at t = 0, so the operating point is not physical"
+            )
+
+
+def stress_figures(folder, netlist=None, runs=None, start_nodes=None):
     runs = runs or STRESS_RUNS
     folder = Path(folder)
     netlist = Path(netlist) if netlist else folder / "run.sp"
@@ -218,6 +282,7 @@ def stress_figures(folder, netlist=None, runs=None):
             report = stress.scan(folder / run.raw, netlist, window=(run.start, run.stop))
         except stress.StressError as error:
             raise BenchError(f"max_pair_v, max_forward_v and max_forward_start_v of the {run.label}: {error}") from None
+        at_rest(folder / run.raw, run.label, start_nodes)
         if report.max_forward is None:
             raise BenchError(f"{netlist}: max_forward_v: no MOSFET in the deck, so no junction to judge")
         pairs.append((report.max_pair, run))
@@ -234,11 +299,11 @@ def stress_figures(folder, netlist=None, runs=None):
 
 def worst(found):
     """The largest peak of (peak, run) pairs and its run, the first on a tie."""
-    best = found[0]
+    largest = found[0]
     for peak, run in found[1:]:
-        if peak.volts > best[0].volts:
-            best = (peak, run)
-    return best
+        if peak.volts > largest[0].volts:
+            largest = (peak, run)
+    return largest
 
 
 def pull_up_units(netlist):
@@ -256,10 +321,11 @@ def pull_up_units(netlist):
     return units
 
 
-def step_figures(folder, netlist=None, before=None, after=None, final=None):
+def step_figures(folder, netlist=None, before=None, after=None, final=None, release_after=None):
     before = STEP_BEFORE if before is None else before
     after = STEP_AFTER if after is None else after
     final = final or STEP_FINAL
+    release_after = RELEASE_AFTER if release_after is None else release_after
     folder = Path(folder)
     units = pull_up_units(Path(netlist) if netlist else folder / "cells.spice")
 
@@ -285,8 +351,10 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None):
     periods = clock_periods(raw, time, wave, final, stop, STEP_MIN_CYCLES, "vout_final_v")
     with measuring(raw, "vout_final_v"):
         settled = regulator.averages(time, {VOUT: vout}, periods)[VOUT]
+    # the recovery ends by the final window, ahead of the release
+    held = time <= stop
     with measuring(raw, "recovery_us"):
-        recovery = regulator.startup(time, vout, step, settled, BAND_V, VOUT)
+        recovery = regulator.startup(time[held], vout[held], step, settled, BAND_V, VOUT)
 
     # ngspice gives the BSIM4 drain current whichever terminal acts as the drain, so the sense comes from the nodes
     pull_up = sum(wave(MU_CURRENT.format(unit=unit)) for unit in units) * np.sign(vcp - ng)
@@ -302,6 +370,8 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None):
     with measuring(raw, "mu_peak_ua"):
         peak = pump.peak(time, pull_up, step, step + after, name="current of MU into NG")
 
+    release, located = release_figures(raw, time, wave, final.stop, before, release_after)
+
     out = {
         "undershoot_mv": 1e3 * dip.depth,
         "undershoot_at_ns": 1e9 * (dip.time - step),
@@ -311,10 +381,12 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None):
         "q_ng_pc": 1e12 * charge,
         "vcp_drop_mv": 1e3 * drop.depth,
         "mu_peak_ua": 1e6 * peak.value,
+        **release,
     }
     lines = [
         f"the load step starts at {step * 1e6:.4f} us",
         f"undershoot_mv is at {dip.time * 1e6:.4f} us, where v(vout) is {dip.lowest:.6f} V",
+        *located,
     ]
     return out, lines
 
@@ -322,6 +394,8 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None):
 def figures(bench, folder, netlist=None):
     if bench == "dc":
         return dc_figures(folder)
+    if bench == "dc_crossing":
+        return crossing_figures(folder)
     if bench == "start":
         return start_figures(folder)
     if bench == "stress":
@@ -348,7 +422,7 @@ def main(argv=None):
         return 2
     try:
         out, lines = figures(arguments.bench, folder, arguments.netlist)
-    except Unsettled as error:
+    except FigureNotSettled as error:
         print(f"{error.figure} = {error.drift_mv:.6g}")
         print(f"error: {error}", file=sys.stderr)
         return 2

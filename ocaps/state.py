@@ -20,6 +20,9 @@ HELD = "xdut.vcp"
 HELD_WINDOW = 2e-6
 NODE = re.compile(r"v\(([a-z0-9_.]+)\)")
 DIGEST = re.compile(r"^\* netlist sha256 ([0-9a-f]{64})$", re.MULTILINE)
+HELD_PARAMETER = "vcp_settled"
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+BRANCH = re.compile(rf"\(vdd < ({NUMBER}) \? ({NUMBER}) : (.+)\)")
 
 
 class StateError(Exception):
@@ -97,6 +100,55 @@ def choose(supplies, values):
         split = round((supplies[low] + supplies[high]) / 2, 4)
         text = f"(vdd < {split:g} ? {values[low]:.6g} : {text})"
     return "{" + text + "}"
+
+
+def pick(text):
+    """Splits and values of an expression written by choose(), or None when it is not of that form."""
+    if not (text.startswith("{") and text.endswith("}")):
+        return None
+    text = text[1:-1]
+    splits, values = [], []
+    while True:
+        branch = BRANCH.fullmatch(text)
+        if not branch:
+            break
+        splits.append(float(branch.group(1)))
+        values.append(float(branch.group(2)))
+        text = branch.group(3)
+    if not re.fullmatch(NUMBER, text):
+        return None
+    return splits, values + [float(text)]
+
+
+def held(path, limits):
+    """vcp_settled of a state table at the supply of every corner, by corner name."""
+    supplies = corners(limits)
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise StateError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StateError(f"{path}: cannot be read ({error})") from None
+
+    found = re.findall(rf"^\.param {HELD_PARAMETER}=(.*)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise StateError(f"{path}: {len(found)} lines of .param {HELD_PARAMETER}, expected one")
+    parsed = pick(found[0].strip())
+    if parsed is None:
+        raise StateError(f"{path}: cannot parse .param {HELD_PARAMETER}={found[0].strip()}")
+    splits, values = parsed
+    if any(b <= a for a, b in zip(splits, splits[1:])):
+        raise StateError(f"{path}: the supplies that split .param {HELD_PARAMETER} do not rise")
+
+    # each corner must fall between its own pair of splits, or the table was made for other corners
+    slots = {name: sum(vdd >= split for split in splits) for name, vdd in supplies.items()}
+    if len(values) != len(supplies) or len(set(slots.values())) != len(slots):
+        raise StateError(
+            f"{path}: .param {HELD_PARAMETER} gives {len(values)} values that the supplies of "
+            f"{', '.join(supplies)} do not pick one each"
+        )
+    return {name: values[slot] for name, slot in slots.items()}
 
 
 def table(folder, limits, netlist):

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from conftest import CASES, DESIGN
-from ocaps import cli, design
+from ocaps import cli, design, netlist
 from ocaps.design import DesignError, load
 
 
@@ -21,7 +21,9 @@ def test_real_design_loads():
     assert point.choice.pump_stages == 1
     assert point.choice.cco_stages == 5
     assert point.choice.cco_fmax_mhz == 12.0
-    assert point.mp == design.Mosfet("nfet_01v8_lvt", 10.0, 0.3, 200)
+    assert point.mp == design.FingeredMosfet("nfet_01v8_lvt", 10.0, 0.3, 200)
+    assert point.mu == design.RepeatedMosfet("pfet_01v8_lvt", 4.0, 0.5, 5)
+    assert point.buffer_n == design.Mosfet("nfet_01v8", 1, 0.15)
     assert point.mf1.l == 0.35
     assert point.c2.series == 2
     assert point.cl.series == 1
@@ -39,7 +41,15 @@ def test_sections_match_design_fields():
     assert names[3:] == list(design.SECTION_DEVICES)
 
     for field in dataclasses.fields(design.Design)[3:]:
-        assert design.DEVICE_CLASSES[design.SECTION_DEVICES[field.name]] is field.type
+        device = design.SECTION_DEVICES[field.name]
+        assert design.SECTION_KINDS[field.name] is field.type
+        if device == design.RESISTOR:
+            assert field.type is design.Resistor
+        elif device == design.CAPACITOR:
+            assert field.type is design.Capacitor
+        else:
+            assert device in design.MIN_LENGTH_UM
+            assert field.type in (design.Mosfet, design.FingeredMosfet, design.RepeatedMosfet)
 
 
 def test_check_command(capsys):
@@ -58,7 +68,7 @@ BAD_EDITS = {
         ("choice", "pump_phases", "2"),
         "choice.pump_phases",
         "unknown key, expected one of pump_stages, string_diodes, cco_stages, "
-        "cco_fmin_mhz, cco_fmax_mhz, vddp_v",
+        "cco_fmin_mhz, cco_fmax_mhz, cco_loop_mhz, vddp_v",
     ),
     "choice boolean integer": (
         ("choice", "pump_stages", "true"),
@@ -66,6 +76,32 @@ BAD_EDITS = {
         "expected an integer, got true",
     ),
     "choice zero stages": (("choice", "cco_stages", "0"), "choice.cco_stages", "must be positive, got 0"),
+    "choice two pump stages": (
+        ("choice", "pump_stages", "2"),
+        "choice.pump_stages",
+        "must be 1, the stages that cpldo_pump draws, got 2",
+    ),
+    "choice even ring": (
+        ("choice", "cco_stages", "4"),
+        "choice.cco_stages",
+        "a ring oscillates with an odd count of 3 or more, got 4",
+    ),
+    "choice ring of one": (
+        ("choice", "cco_stages", "1"),
+        "choice.cco_stages",
+        "a ring oscillates with an odd count of 3 or more, got 1",
+    ),
+    "choice loop frequency missing": (("choice", "cco_loop_mhz", None), "choice.cco_loop_mhz", "missing key"),
+    "choice loop below the range": (
+        ("choice", "cco_loop_mhz", "1.999"),
+        "choice.cco_loop_mhz",
+        "1.999 MHz lies outside choice.cco_fmin_mhz to choice.cco_fmax_mhz (2.0 to 12.0 MHz)",
+    ),
+    "choice loop above the range": (
+        ("choice", "cco_loop_mhz", "12.001"),
+        "choice.cco_loop_mhz",
+        "12.001 MHz lies outside choice.cco_fmin_mhz to choice.cco_fmax_mhz (2.0 to 12.0 MHz)",
+    ),
     "choice fmin above fmax": (
         ("choice", "cco_fmin_mhz", "20.0"),
         "choice.cco_fmax_mhz",
@@ -74,10 +110,29 @@ BAD_EDITS = {
     "choice fmin equal to fmax": (
         ("choice", "cco_fmin_mhz", "12"),
         "choice.cco_fmax_mhz",
-        "12.0 MHz is not above choice.cco_fmin_mhz (12.0 MHz)",
+        "12.0 MHz is not above choice.cco_fmin_mhz (12 MHz)",
     ),
     "mosfet key missing": (("mp", "fingers", None), "mp.fingers", "missing key"),
     "mosfet unknown key": (("mp", "nf", "2"), "mp.nf", "unknown key, expected one of device, w, l, fingers"),
+    "units of the pass device": (("mp", "units", "2"), "mp.units", "unknown key, expected one of device, w, l, fingers"),
+    "units of a single device": (
+        ("pump_switch", "units", "2"),
+        "pump_switch.units",
+        "unknown key, expected one of device, w, l",
+    ),
+    "fingers of a single device": (
+        ("cco_bias", "fingers", "1"),
+        "cco_bias.fingers",
+        "unknown key, expected one of device, w, l",
+    ),
+    "fingers of repeated units": (
+        ("mu", "fingers", "5"),
+        "mu.fingers",
+        "unknown key, expected one of device, w, l, units",
+    ),
+    "units missing": (("drive_tail", "units", None), "drive_tail.units", "missing key"),
+    "units zero": (("decap", "units", "0"), "decap.units", "must be positive, got 0"),
+    "units fractional": (("m5", "units", "4.0"), "m5.units", "expected an integer, got 4.0"),
     "device missing": (("mp", "device", None), "mp.device", "missing key"),
     "device of another section": (
         ("mp", "device", '"pfet_01v8_lvt"'),
@@ -205,11 +260,39 @@ def test_size_at_kit_minimum_passes(section, key, value, design_copy):
 
 
 def test_optional_series_and_integer_sizes(design_copy):
-    point = load(design_copy(("c2", "series", None), ("mp", "w", "10"), ("rg", "r_kohm", "20")))
+    point = load(design_copy(("c2", "series", None), ("mp", "w", "10"), ("rg", "r_kohm", "20.0")))
     assert point.c2.series == 1
-    assert point.mp.w == 10.0
-    assert isinstance(point.mp.w, float)
-    assert isinstance(point.rg.r_kohm, float)
+    assert point.mp.w == 10 and isinstance(point.mp.w, int)
+    assert point.rg.r_kohm == 20.0 and isinstance(point.rg.r_kohm, float)
+
+
+@pytest.mark.parametrize(("written", "rendered"), [("1", "w=1 "), ("1.0", "w=1.0 "), ("1.25", "w=1.25 ")])
+def test_size_renders_as_written(written, rendered, design_copy):
+    text = netlist.render(load(design_copy(("buffer_n", "w", written))), "cpldo_cco")
+    lines = [line for line in text.splitlines() if line.startswith("XB2N ")]
+    assert len(lines) == 1 and rendered in lines[0]
+
+
+@pytest.mark.parametrize(("stages", "passes"), [(3, True), (5, True), (7, True), (2, False), (6, False)])
+def test_ring_stages(stages, passes, design_copy):
+    path = design_copy(("choice", "cco_stages", str(stages)))
+    if passes:
+        text = netlist.render(load(path), "cpldo_cco")
+        assert len([line for line in text.splitlines() if line.startswith("XMRN_")]) == stages
+    else:
+        with pytest.raises(DesignError, match="choice.cco_stages: a ring oscillates with an odd count"):
+            load(path)
+
+
+# the loop frequency lies within the CCO's range, its ends included
+@pytest.mark.parametrize(("loop", "passes"), [(2.0, True), (12.0, True), (1.999, False), (12.001, False)])
+def test_loop_frequency_within_the_range(loop, passes, design_copy):
+    path = design_copy(("choice", "cco_loop_mhz", str(loop)))
+    if passes:
+        assert load(path).choice.cco_loop_mhz == loop
+    else:
+        with pytest.raises(DesignError, match="choice.cco_loop_mhz: .* lies outside"):
+            load(path)
 
 
 # VDDP that the pre-regulator divider makes of VREF: 0.6 * (1 + 900/600) = 1.50 V

@@ -3,13 +3,14 @@ import re
 import shutil
 import threading
 import time
+import tomllib
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import CASES, DESIGN
-from ocaps import cli, design, loopgain
+from conftest import CASES, DESIGN, ROOT
+from ocaps import cli, design, loopgain, sim, state
 from ocaps.loopgain import LoopError
 
 LOOPGAIN = CASES / "loopgain"
@@ -18,6 +19,8 @@ FREQ = np.logspace(3, 9, 241)
 GAIN = 1000
 POLE1 = 2e3
 VCP = ["--vcp", "tt=2.178", "--vcp", "ss_cold=2.366", "--vcp", "ff_hot=1.955"]
+POINT = design.load(DESIGN)
+TABLE = ROOT / "benches" / "state" / "cpldo.ic"
 
 
 def loop(f, gain=GAIN, poles=(POLE1,), zeros=(), resonance=None):
@@ -75,7 +78,7 @@ def test_two_pole_margins(pole2, above):
     assert found.dc_gain_db == pytest.approx(20 * math.log10(abs(function(FREQ[0]))), abs=1e-9)
     assert found.crossings == ((found.ugf, found.pm),)
     # two poles never take the phase to -180 degrees
-    assert found.gm_db is None and found.gm_frequency is None
+    assert found.gain_margin_db is None and found.gain_margin_frequency is None
 
 
 def test_three_pole_gain_margin():
@@ -86,14 +89,14 @@ def test_three_pole_gain_margin():
 
     [(ugf, pm)] = exact(function)
     phase180 = brentq(lambda f: np.degrees(sum(np.arctan(f / pole) for pole in poles)) - 180, 1e6, 1e9, rtol=1e-14)
-    gm_db = -20 * math.log10(abs(function(phase180)))
+    gain_margin_db = -20 * math.log10(abs(function(phase180)))
 
     found = loopgain.margins(FREQ, function(FREQ))
     assert found.ugf == pytest.approx(ugf, rel=0.01)
     assert found.pm == pytest.approx(pm, abs=0.5)
-    assert found.gm_frequency == pytest.approx(phase180, rel=0.01)
-    assert found.gm_db == pytest.approx(gm_db, abs=0.1)
-    assert 0 < found.gm_db < 30
+    assert found.gain_margin_frequency == pytest.approx(phase180, rel=0.01)
+    assert found.gain_margin_db == pytest.approx(gain_margin_db, abs=0.1)
+    assert 0 < found.gain_margin_db < 30
 
 
 def test_unstable_loop_reports_negative_margin():
@@ -104,8 +107,8 @@ def test_unstable_loop_reports_negative_margin():
     assert pm < 0
     assert found.pm == pytest.approx(pm, abs=0.5)
     # the phase is past -180 degrees at the crossing, so the gain margin is taken there
-    assert found.gm_db == 0.0
-    assert found.gm_frequency == found.ugf
+    assert found.gain_margin_db == 0.0
+    assert found.gain_margin_frequency == found.ugf
 
 
 # several crossings
@@ -142,14 +145,15 @@ def test_smallest_margin_of_two_crossings(shape, worse):
 # limits of margins
 
 
-@pytest.mark.parametrize("first, passed", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("first, passed", [(1.001, True), (1.0, False), (0.999, False)])
 def test_first_sample_above_one(first, passed):
     t = loop(FREQ, gain=1)
     t = t * first / abs(t[0])
+    t[0] = first
     if passed:
         assert loopgain.margins(FREQ, t).ugf > FREQ[0]
     else:
-        with pytest.raises(LoopError, match=r"^run a: \|T\| is 0\.999 at the first sample \(1000 Hz\), not above 1"):
+        with pytest.raises(LoopError, match=rf"^run a: \|T\| is {first:g} at the first sample \(1000 Hz\), not above 1"):
             loopgain.margins(FREQ, t, name="run a")
 
 
@@ -265,11 +269,24 @@ def test_empty_data_file_fails(tmp_path):
 # deck
 
 
-def test_deck(tmp_path):
-    netlist = LOOPGAIN / "ports.spice"
+def core_with_sense(tmp_path):
     core = tmp_path / "core.spice"
-    core.write_text(netlist.read_text().replace("VOUT VREF", "VOUT SENSE VREF"))
-    text = loopgain.deck(core, "ss_cold", 10, 2.366, 20.0)
+    core.write_text((LOOPGAIN / "ports.spice").read_text().replace("VOUT VREF", "VOUT SENSE VREF"))
+    return core
+
+
+def element(lines, name):
+    """The value of the two-terminal element name in a deck, in its own unit."""
+    found = [line.split() for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    value = found[0][3]
+    scale = {"k": 1e3, "p": 1e-12, "u": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+def test_deck(tmp_path):
+    core = core_with_sense(tmp_path)
+    text = loopgain.deck(core, "ss_cold", 10, 2.366, POINT)
     lines = text.splitlines()
 
     assert lines[0] == "* loop gain of cpldo_core at ss_cold, 10 mA, VCP 2.366 V"
@@ -281,7 +298,6 @@ def test_deck(tmp_path):
         "Vin vin 0 dc 1.62",
         "Vcp vcphold 0 dc 2.366",
         "Lhold vcphold vcp 1",
-        "Creservoir vcp vout 20p",
         "Vref vref 0 dc 0.6",
         "Vinj sense vout dc 0 ac 1",
         "Iload vout 0 dc 10m",
@@ -296,6 +312,59 @@ def test_deck(tmp_path):
     assert vectors and not vectors & {"vin", "vcp", "vout", "sense", "vref"}
 
 
+def test_deck_pump_model_comes_from_the_design(tmp_path):
+    point = tomllib.loads(DESIGN.read_text())
+    lines = loopgain.deck(core_with_sense(tmp_path), "tt", 1, 2.2, POINT).splitlines()
+
+    # the pump is 1/(2 f Cfly) at the CCO's loop frequency, and CR runs from VCP to VOUT
+    resistance = 1 / (2 * point["choice"]["cco_loop_mhz"] * 1e6 * point["cfly"]["c_pf"] * 1e-12)
+    assert element(lines, "Rpump") == pytest.approx(resistance, rel=1e-5)
+    assert any(line.startswith("Rpump vcp pumpac ") for line in lines)
+    assert element(lines, "Creservoir") == pytest.approx(point["cr"]["c_pf"] * 1e-12, rel=1e-9)
+    assert any(line.startswith("Creservoir vcp vout ") for line in lines)
+
+    # the capacitor under the pump's resistance is an AC ground from the first frequency of the sweep up
+    reactance = 1 / (2 * math.pi * FREQ[0] * element(lines, "Cpump"))
+    assert reactance < 0.01 * resistance
+    assert any(line.startswith("Cpump pumpac 0 ") for line in lines)
+
+    vout = 0.6 * (1 + point["r1"]["r_kohm"] / point["r2"]["r_kohm"])
+    assert f".nodeset v(vout)={vout:g} v(xdut.ng)={vout + 0.6:g}" in lines
+
+
+@pytest.mark.parametrize(
+    "edits, ratio",
+    [((("cfly", "c_pf", "2.0"),), 2), ((("choice", "cco_loop_mhz", "3.0"),), 2), ((("cfly", "c_pf", "8.0"),), 0.5)],
+)
+def test_deck_pump_resistance_follows_the_design(tmp_path, design_copy, edits, ratio):
+    core = core_with_sense(tmp_path)
+    plain = element(loopgain.deck(core, "tt", 1, 2.2, POINT).splitlines(), "Rpump")
+    edited = element(loopgain.deck(core, "tt", 1, 2.2, design.load(design_copy(*edits))).splitlines(), "Rpump")
+    assert edited == pytest.approx(ratio * plain, rel=1e-5)
+
+
+# cpldo_core as an inverting unity gain from SENSE to VOUT, so T is 1 at every frequency
+UNITY_CORE = """\
+* unity loop
+.subckt cpldo_core VIN VCP VOUT SENSE VREF VSS
+E1 VOUT VSS SENSE VREF -1
+Rng ng VSS 1k
+.ends cpldo_core
+"""
+
+
+def test_deck_normalises_t_to_the_injection(tmp_path):
+    core = tmp_path / "unity.spice"
+    core.write_text(UNITY_CORE)
+    sim.run(tmp_path / "run", loopgain.deck(core, "tt", 1, 2.2, POINT))
+    data = loopgain.read(tmp_path / "run" / loopgain.DATA)
+
+    assert data.frequency[0] == FREQ[0]
+    assert abs(data.loop[0]) == pytest.approx(1, abs=1e-6)
+    assert np.allclose(data.loop, 1, atol=1e-6)
+    assert data.vout == pytest.approx(0.3, abs=1e-9)
+
+
 @pytest.mark.parametrize(
     "case, corner, message",
     [
@@ -307,13 +376,13 @@ def test_deck(tmp_path):
 )
 def test_deck_refuses(case, corner, message):
     with pytest.raises(LoopError, match=message):
-        loopgain.deck(LOOPGAIN / case, corner, 1, 2.18, 20.0)
+        loopgain.deck(LOOPGAIN / case, corner, 1, 2.18, POINT)
 
 
 @pytest.mark.parametrize("load, vcp", [(0, 2.18), (-1, 2.18), (1, math.nan), (1, True)])
 def test_deck_refuses_numbers(load, vcp):
     with pytest.raises(LoopError, match=r"must be a positive number"):
-        loopgain.deck(LOOPGAIN / "ports.spice", "tt", load, vcp, 20.0)
+        loopgain.deck(LOOPGAIN / "ports.spice", "tt", load, vcp, POINT)
 
 
 # a second simulation with a loop known in closed form
@@ -362,7 +431,7 @@ def test_stale_data_file_is_not_read(tmp_path):
 
 def test_failed_simulation_names_the_run(tmp_path):
     with pytest.raises(LoopError, match=r"^tt, 1 mA: .*run\.sp"):
-        loopgain.run(LOOPGAIN / "broken_core.spice", "tt", 1, 2.18, tmp_path, 20.0)
+        loopgain.run(LOOPGAIN / "broken_core.spice", "tt", 1, 2.18, tmp_path, POINT)
 
 
 # one run of cpldo_core
@@ -376,7 +445,7 @@ def core(tmp_path_factory):
 
 
 def test_core_at_tt(core, tmp_path):
-    result = loopgain.run(core, "tt", 1, 2.18, tmp_path / "tt_1mA", design.load(DESIGN).cr.c_pf)
+    result = loopgain.run(core, "tt", 1, 2.18, tmp_path / "tt_1mA", POINT)
     assert result.corner == "tt" and result.load_ma == 1
     assert math.isfinite(result.pm_deg) and 0 < result.pm_deg < 120
     assert abs(result.vout_v - 1.2) < 0.05
@@ -465,7 +534,8 @@ def test_cli_table(tmp_path, capsys, monkeypatch, jobs):
     assert [row.split(" | ")[:2] for row in rows] == [
         [f"| {corner}", load] for corner in loopgain.corners() for load in ("1", "10")
     ]
-    assert rows[0] == "| tt | 1 | 1.2012 | 44.2 | 2.096 | 70.3 | 19.9 |"
+    assert rows[0] == "| tt | 1 | 2.1780 | 1.2012 | 44.2 | 2.096 | 70.3 | 19.9 |"
+    assert "VCP is held at the values given by --vcp." in lines
 
 
 def test_cli_refuses_jobs(tmp_path, capsys):
@@ -475,17 +545,16 @@ def test_cli_refuses_jobs(tmp_path, capsys):
 
 
 def test_deck_takes_its_corner_from_the_limits_file(tmp_path):
-    core = tmp_path / "core.spice"
-    core.write_text((LOOPGAIN / "ports.spice").read_text().replace("VOUT VREF", "VOUT SENSE VREF"))
+    core = core_with_sense(tmp_path)
     own = tmp_path / "limits.toml"
     own.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 50\nvdd = 1.7\n')
 
-    lines = loopgain.deck(core, "tt", 1, 2.2, 20.0, limits_file=own).splitlines()
+    lines = loopgain.deck(core, "tt", 1, 2.2, POINT, limits_file=own).splitlines()
 
     assert "Vin vin 0 dc 1.7" in lines
     assert ".temp 50" in lines
     with pytest.raises(loopgain.LoopError, match="no corner 'ff_hot', the corners are tt"):
-        loopgain.deck(core, "ff_hot", 1, 2.2, 20.0, limits_file=own)
+        loopgain.deck(core, "ff_hot", 1, 2.2, POINT, limits_file=own)
 
 
 def test_cli_takes_cr_from_the_design(tmp_path, monkeypatch, design_copy):
@@ -496,6 +565,65 @@ def test_cli_takes_cr_from_the_design(tmp_path, monkeypatch, design_copy):
     assert loopgain.main(argv) == 0
     for corner in loopgain.corners():
         assert "Creservoir vcp vout 33p" in (tmp_path / f"{corner}_1mA" / "run.sp").read_text().splitlines()
+
+
+def test_cli_takes_the_pump_resistance_from_the_design(tmp_path, monkeypatch, design_copy):
+    run, _ = fake_run("tt_1ma.txt")
+    monkeypatch.setattr(loopgain.sim, "run", run)
+    point = design_copy(("cfly", "c_pf", "2.0"), ("choice", "cco_loop_mhz", "5.0"))
+    argv = [str(LOOPGAIN / "broken_core.spice"), *VCP, "--load", "1", "--out", str(tmp_path), "--design", str(point)]
+    assert loopgain.main(argv) == 0
+    for corner in loopgain.corners():
+        lines = (tmp_path / f"{corner}_1mA" / "run.sp").read_text().splitlines()
+        assert element(lines, "Rpump") == pytest.approx(1 / (2 * 5e6 * 2e-12), rel=1e-5)
+
+
+def held_deck_values(folder):
+    values = {}
+    for corner in loopgain.corners():
+        lines = (folder / f"{corner}_1mA" / "run.sp").read_text().splitlines()
+        [line] = [line for line in lines if line.startswith("Vcp vcphold 0 dc ")]
+        values[corner] = float(line.split()[-1])
+    return values
+
+
+def test_cli_holds_vcp_at_the_state_table(tmp_path, capsys, monkeypatch):
+    run, _ = fake_run("tt_1ma.txt")
+    monkeypatch.setattr(loopgain.sim, "run", run)
+    monkeypatch.chdir(ROOT)
+    argv = [str(LOOPGAIN / "broken_core.spice"), "--load", "1", "--out", str(tmp_path)]
+    assert loopgain.main(argv) == 0
+
+    values = held_deck_values(tmp_path)
+    assert values == pytest.approx(state.held(TABLE, loopgain.limits.LIMITS), rel=1e-9)
+    assert len(set(values.values())) == 3
+    assert "VCP is held at vcp_settled of benches/state/cpldo.ic." in capsys.readouterr().out
+
+
+def test_cli_holds_vcp_at_a_given_state_table(tmp_path, monkeypatch):
+    run, _ = fake_run("tt_1ma.txt")
+    monkeypatch.setattr(loopgain.sim, "run", run)
+    table = tmp_path / "cpldo.ic"
+    table.write_text(".param vcp_settled={(vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : 1.93))}\n")
+    argv = [str(LOOPGAIN / "broken_core.spice"), "--load", "1", "--out", str(tmp_path / "out"), "--state", str(table)]
+    assert loopgain.main(argv) == 0
+    assert held_deck_values(tmp_path / "out") == {"ss_cold": 2.31, "tt": 2.22, "ff_hot": 1.93}
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("* no parameter\n", r"0 lines of \.param vcp_settled, expected one"),
+        (".param vcp_settled={(vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : high))}\n", "cannot parse"),
+    ],
+)
+def test_cli_refuses_a_bad_state_table(tmp_path, capsys, text, message):
+    table = tmp_path / "cpldo.ic"
+    table.write_text(text)
+    argv = [str(LOOPGAIN / "broken_core.spice"), "--out", str(tmp_path / "out"), "--state", str(table)]
+    assert loopgain.main(argv) == 2
+    assert re.match(rf"error: {re.escape(str(table))}: {message}", capsys.readouterr().err)
+    assert not (tmp_path / "out" / "loopgain.md").exists()
 
 
 def test_cli_refuses_a_missing_design(tmp_path, capsys):

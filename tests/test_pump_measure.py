@@ -126,6 +126,31 @@ def test_whole_periods_lie_on_rising_edges():
     assert np.min(np.abs(edges - last)) == 0
 
 
+def stepped():
+    """A clock of 10 ns on a 1 ns grid whose rising edges pass 0.9 V on a sample at 3 ns plus whole periods."""
+    time = np.arange(41) * NANO
+    return time, np.tile([0.0, 0.0, 0.0, 0.9, 1.8, 1.8, 1.8, 1.8, 0.9, 0.0], 5)[:41]
+
+
+# An edge exactly on a window end is counted. At level 1.0 V the edges are
+# interpolated, at 0.9 V they sit on samples at the level.
+@pytest.mark.parametrize("level, end", [(1.0, "start"), (1.0, "stop"), (0.9, "start")])
+def test_whole_periods_count_an_edge_exactly_on_a_window_end(level, end):
+    time, value = stepped()
+    edges = pump.rising_edges(time, value, level)
+    start, stop = (edges[0], time[-1]) if end == "start" else (time[0], edges[-1])
+
+    assert pump.whole_periods(time, value, level, start, stop) == (edges[0], edges[-1], 3)
+
+
+def test_bad_value_before_a_window_that_starts_on_a_sample():
+    time, value = stepped()
+    value[2] = math.nan
+
+    with pytest.raises(MeasureError, match=r"value is nan at 2e-09 s \(sample 2\)"):
+        pump.whole_periods(time, value, 0.9, time[3], time[-1])
+
+
 # mean
 
 

@@ -67,7 +67,7 @@ Vcka cka kick {cka}
 Vkick kick 0 {kick}
 Vgka gka 0 0
 Vgkb gkb 0 0
-.ends
+{outside}.ends
 """
 
 ALONE = """
@@ -142,14 +142,19 @@ def pump(fa_high, fb_high, low, frequency):
     )
 
 
-def cco(high, frequency, kick=False):
-    """XA leads CKA by 5 ns. A kick pulls CKA to 0.2 of its high level for 2 ns, 20 ns after each rise."""
+def cco(high, frequency, kick=False, outside=""):
+    """XA leads CKA by 5 ns. A kick pulls CKA to 0.2 of its high level for 2 ns, 20 ns after each rise.
+
+    outside holds further elements of the oscillator, which lie outside the pump.
+    """
     period = 1 / frequency
     if kick:
         dip = f"pulse(0 {number(-0.8 * high)} {number(DELAY + 20 * NANO)} 0.5n 0.5n 2n {number(period)})"
     else:
         dip = "0"
-    return CCO.format(xa=pulse(0, high, frequency, delay=DELAY - 5 * NANO), cka=pulse(0, high, frequency), kick=dip)
+    return CCO.format(
+        xa=pulse(0, high, frequency, delay=DELAY - 5 * NANO), cka=pulse(0, high, frequency), kick=dip, outside=outside
+    )
 
 
 def simulate(folder, bench, body, stop, save, step):
@@ -158,11 +163,13 @@ def simulate(folder, bench, body, stop, save, step):
     return folder
 
 
-def alone(folder, case="fa_higher", frequency=FREQUENCY, stop=WINDOW[1], save=ALONE_SAVE, kick=False):
+def alone(
+    folder, case="fa_higher", frequency=FREQUENCY, stop=WINDOW[1], save=ALONE_SAVE, kick=False, vddp=None, outside=""
+):
     body = (
         pump(*ALONE_CASES[case], frequency)
-        + cco(VDDP, frequency, kick)
-        + ALONE.format(vddp=number(VDDP), vcp=sine(VCP, AMPLITUDE, frequency))
+        + cco(VDDP, frequency, kick, outside)
+        + ALONE.format(vddp=vddp or number(VDDP), vcp=sine(VCP, AMPLITUDE, frequency))
     )
     return simulate(folder, "pump_alone", body, stop, save, 1 * NANO)
 
@@ -176,11 +183,11 @@ def loop(folder, save=HALF_SAVE):
     return simulate(folder, "pump_loop", body, 14 * MICRO, save, 2 * NANO)
 
 
-def start(folder, vin=START_VIN):
+def start(folder, vin=START_VIN, vcp=START_VCP):
     body = (
         pump(*ALONE_CASES["fa_higher"], FREQUENCY)
         + cco(1.7, FREQUENCY)
-        + HALF.format(vddp=START_VDDP, vin=vin, vout=START_VOUT, vcp=START_VCP)
+        + HALF.format(vddp=START_VDDP, vin=vin, vout=START_VOUT, vcp=vcp)
     )
     return simulate(folder, "pump_start", body, 30 * MICRO, HALF_SAVE, 2 * NANO)
 
@@ -296,6 +303,15 @@ def test_loop_figures(loop_run):
     assert out["string_ua"] > 1
 
 
+# XA rises through half VDDP at 6.0329 us and 6.1699 us, and VDDP rises by 0.2 V
+# from 6.08 to 6.12 us, inside the first whole period of the window.
+def test_vddp_peak_in_the_first_whole_period(tmp_path):
+    vddp = "pwl(0 1.55 6.08u 1.55 6.081u 1.75 6.119u 1.75 6.12u 1.55 8u 1.55)"
+    out = figures("pump_alone", alone(tmp_path, vddp=vddp))
+
+    assert out["vddp_peak_v"] == pytest.approx(1.75, abs=1e-6)
+
+
 # sign of the switch current
 
 
@@ -347,6 +363,21 @@ def test_flying_peak_is_the_larger_node(alone_runs, case):
     assert out["flying_peak_v"] == pytest.approx(max(fa_high, fb_high), abs=1e-6)
 
 
+# forward junctions
+
+
+# A pfet in the oscillator has its drain and source at 2.0 V and its well at
+# VDDP (1.55 V), forward by 0.45 V, while the pump's switches stay 0.25 V short
+# of forward (fa at 1.85 V against a well at 2.1 V).
+def test_forward_figures_leave_out_devices_outside_the_pump(tmp_path):
+    outside = "XMF fwd 0 fwd vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15\nVfwd fwd 0 2.0\n"
+    out, worst = pumpbench.figures("pump_alone", alone(tmp_path, outside=outside), tmp_path / "run.sp")
+
+    assert out["max_forward_v"] == pytest.approx(1.85 - 2.1, abs=1e-6)
+    assert out["max_forward_run_v"] == pytest.approx(1.85 - 2.1, abs=1e-6)
+    assert worst["max_forward_v"].device == "xpump.xmina"
+
+
 # pump_start
 
 
@@ -369,6 +400,14 @@ def test_start_figures_against_hand_values(start_run):
     assert out["vcp_vout_max_v"] == pytest.approx(1.34, abs=1e-6)
     assert out["vcp_vout_v"] == pytest.approx(1.3, abs=1e-6)
     assert out["f_cco_mhz"] == pytest.approx(FREQUENCY / 1e6, rel=1e-4)
+
+
+def test_vcp_vout_max_ignores_the_run_after_the_window(tmp_path):
+    # VCP spikes to 3.5 V from 29.71 to 29.79 us, after the window ends at 29.5 us
+    vcp = "pwl(0 0 6u 2.0 8u 2.3 10u 2.5 29.7u 2.5 29.71u 3.5 29.79u 3.5 29.8u 2.5 30u 2.5)"
+    out = figures("pump_start", start(tmp_path, vcp=vcp))
+
+    assert out["vcp_vout_max_v"] == pytest.approx(1.34, abs=1e-6)
 
 
 def test_start_vin_just_past_the_level(tmp_path):

@@ -1,7 +1,10 @@
 import pytest
 
-from ocaps import pumpreport
+from conftest import DESIGN, ROOT
+from ocaps import design, pumpreport
 from ocaps.pumpreport import ReportError
+
+TOP = design.load(DESIGN).choice.cco_fmax_mhz
 
 # figures that meet every check, per bench
 GOOD = {
@@ -60,7 +63,7 @@ def status(found, run, figure):
 
 def test_every_check_met(tmp_path):
     runs = pumpreport.collect(*write_runs(tmp_path))
-    found = pumpreport.checks(runs)
+    found = pumpreport.checks(runs, TOP)
 
     assert len(runs) == 13
     assert all(check.met for check in found)
@@ -71,8 +74,8 @@ def test_every_check_met(tmp_path):
     ("run", "figure", "inside", "past"),
     [
         ("pump_alone ss_cold", "vcp_v", 2.4, 2.399),
-        ("pump_alone ff_hot", "f_cco_mhz", 12.0, 12.001),
-        ("cco tt", "f_0ua_mhz", 12.0, 12.001),
+        ("pump_alone ff_hot", "f_cco_mhz", TOP, TOP + 0.001),
+        ("cco tt", "f_0ua_mhz", TOP, TOP + 0.001),
         ("pump_loop tt", "max_pair_v", 1.8, 1.801),
         ("pump_loop crossing", "max_pair_v", 1.8, 1.801),
         ("pump_start ff_hot", "max_forward_v", 0.3, 0.301),
@@ -86,13 +89,13 @@ def test_every_check_met(tmp_path):
 def test_limit_edges(tmp_path, run, figure, inside, past):
     for value, expected in ((inside, True), (past, False)):
         root = tmp_path / str(value)
-        found = pumpreport.checks(pumpreport.collect(*write_runs(root, {run: {figure: value}})))
+        found = pumpreport.checks(pumpreport.collect(*write_runs(root, {run: {figure: value}})), TOP)
         assert status(found, run, figure) is expected
 
 
 @pytest.mark.parametrize(("loop", "met"), [(10.99, True), (11.0, False), (11.01, False)])
 def test_cco_below_its_top(tmp_path, loop, met):
-    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, {"pump_loop ff_hot": {"f_cco_mhz": loop}})))
+    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, {"pump_loop ff_hot": {"f_cco_mhz": loop}})), TOP)
 
     assert status(found, "pump_loop ff_hot", "f_cco_mhz") is met
     assert status(found, "pump_loop tt", "f_cco_mhz") is True
@@ -100,8 +103,8 @@ def test_cco_below_its_top(tmp_path, loop, met):
 
 def test_top_is_taken_per_corner(tmp_path):
     # a lower top at one corner must not be judged against another corner's top
-    changes = {"pump_alone ss_cold": {"f_cco_mhz": 6.5}, "pump_alone ff_hot": {"f_cco_mhz": 12.0}}
-    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, changes)))
+    changes = {"pump_alone ss_cold": {"f_cco_mhz": 6.5}, "pump_alone ff_hot": {"f_cco_mhz": TOP}}
+    found = pumpreport.checks(pumpreport.collect(*write_runs(tmp_path, changes)), TOP)
 
     assert status(found, "pump_loop ss_cold", "f_cco_mhz") is False
     assert status(found, "pump_loop ff_hot", "f_cco_mhz") is True
@@ -109,7 +112,7 @@ def test_top_is_taken_per_corner(tmp_path):
 
 def test_start_without_vin_pass(tmp_path):
     runs = pumpreport.collect(*write_runs(tmp_path, {"pump_start ss_cold": {"vddp_at_vin_pass_v": None}}))
-    found = pumpreport.checks(runs)
+    found = pumpreport.checks(runs, TOP)
 
     assert not [check for check in found if check.run == "pump_start ss_cold" and check.figure == "vddp_at_vin_pass_v"]
     assert status(found, "pump_start ff_hot", "vddp_at_vin_pass_v") is True
@@ -118,7 +121,7 @@ def test_start_without_vin_pass(tmp_path):
 def test_missing_figure_fails(tmp_path):
     runs = pumpreport.collect(*write_runs(tmp_path, {"pump_loop tt": {"max_forward_v": None}}))
     with pytest.raises(ReportError, match="pump_loop tt: no figure max_forward_v"):
-        pumpreport.checks(runs)
+        pumpreport.checks(runs, TOP)
 
 
 def test_missing_corner_fails(tmp_path):
@@ -158,7 +161,8 @@ def test_log_not_utf8(tmp_path):
         pumpreport.read_figures(path)
 
 
-def test_command_line(tmp_path, capsys):
+def test_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
     sim, crossing, cco = write_runs(tmp_path, {"pump_loop tt": {"max_pair_v": 1.9}})
     out = tmp_path / "report.md"
 
@@ -194,3 +198,34 @@ def test_ngspice_log_reads_only_the_named_figures(tmp_path):
     path.write_text("\n".join(lines + ["f_2ua_mhz = 6.3"]) + "\n")
     with pytest.raises(ReportError, match="f_2ua_mhz is printed twice"):
         pumpreport.read_figures(path, pumpreport.CCO_FIGURES)
+
+
+def top_status(tmp_path, design_copy, top, changes):
+    sim, crossing, cco = write_runs(tmp_path, changes)
+    out = tmp_path / "report.md"
+    point = design_copy(("choice", "cco_fmax_mhz", str(top)))
+    assert pumpreport.main([str(sim), str(crossing), str(cco), "--out", str(out), "--design", str(point)]) == 0
+    return out.read_text()
+
+
+@pytest.mark.parametrize(("top", "met"), [(11.5, True), (11.499, False)])
+def test_top_comes_from_the_design(tmp_path, design_copy, top, met):
+    text = top_status(tmp_path, design_copy, top, {"pump_alone tt": {"f_cco_mhz": 11.5}, "cco ss_cold": {"f_0ua_mhz": 11.5}})
+    bound = f"at most {top:.4g}"
+    status = "met" if met else "MISSED"
+    assert f"| pump_alone tt | f_cco_mhz | 11.5 | {bound} | top frequency of the CCO | {status} |" in text
+    assert f"| cco ss_cold | f_0ua_mhz | 11.5 | {bound} | top frequency of the CCO, no sensed current | {status} |" in text
+
+
+def test_design_top_below_the_default_misses(tmp_path, design_copy):
+    # the default runs meet a top of 12 MHz, and the cco bench's 11.2 MHz misses a top of 11 MHz
+    text = top_status(tmp_path, design_copy, 11.0, {})
+    assert "| cco tt | f_0ua_mhz | 11.2 | at most 11 | top frequency of the CCO, no sensed current | MISSED |" in text
+
+
+def test_command_line_refuses_a_missing_design(tmp_path, capsys):
+    sim, crossing, cco = write_runs(tmp_path)
+    argv = [str(sim), str(crossing), str(cco), "--design", str(tmp_path / "absent.toml")]
+    assert pumpreport.main(argv) == 2
+    assert capsys.readouterr().err == f"error: {tmp_path / 'absent.toml'}: file not found\n"
+

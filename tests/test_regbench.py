@@ -102,8 +102,17 @@ START_VECTORS = {name: name for name in ("v(vin)", "v(vout)", "v(xdut.xpump.vddp
 # XR1 sees the pair, the drain junction of XM1 the forward voltage: an early
 # plateau of the given width that ends at the given time, then a steady level
 STRESS = """
-.param pair=1.5 early=0.3 steady=0.1 ends=1.5u
+.param pair=1.5 early=0.3 steady=0.1 ends=1.5u ngstart=0
+.subckt reg_core vss
+Vng ng vss pwl(0 {ngstart} 0.1u 0.3)
+.ends
+.subckt reg_pump vss
+Vddp vddp vss pwl(0 0 1u 1.6)
+.ends
 .subckt reg_dut vss
+Vcp vcp vss pwl(0 0 1u 2.2)
+Xcore vss reg_core
+Xpump vss reg_pump
 XR1 top vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XM1 junction well well well sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Vwell well vss 1.0
@@ -112,6 +121,9 @@ Vjunction junction vss pwl(0 1.0 {ends-0.1u} 1.0 {ends-0.09u} {1+early} {ends-0.
 + 2.5u 1.0 2.6u {1+steady} 3u {1+steady})
 .ends
 Xdut 0 reg_dut
+Vin vin 0 pwl(0 0 1u 1.8)
+Vref vref 0 0.6
+Vout vout 0 pwl(0 0 1u 1.2)
 """
 STRESS_RUNS = {
     "1ma": StressRun("stress_1ma.raw", "1 mA start", 2 * MICRO, 3 * MICRO),
@@ -176,8 +188,12 @@ def dc(
     vcp=None,
     extra_iin=(),
     save=None,
+    phase=None,
 ):
-    """The dc deck with the load stepped from 1 mA to 10 mA between the windows, and VOUT from 1.2 V to 1.19 V."""
+    """The dc deck with the load stepped from 1 mA to 10 mA between the windows, and VOUT from 1.2 V to 1.19 V.
+
+    phase, a source that replaces the clock of both loads, sets the oscillator phase.
+    """
     switch = (windows["1ma"].stop + windows["10ma"].start) / 2
     step = (switch - 0.1 * MICRO, switch + 0.1 * MICRO)
     iload = [(0, 1e-3), (step[0], 1e-3), (step[1], 10e-3), (stop, 10e-3)]
@@ -186,8 +202,8 @@ def dc(
     vout = vout or [(0, VOUT_LIGHT), (step[0], VOUT_LIGHT), (step[1], VOUT_HEAVY), (stop, VOUT_HEAVY)]
     vcp = vcp or [(0, VCP), (stop, VCP)]
     body = DC.format(
-        clock_light=clock(light.frequency),
-        clock_heavy=clock(heavy.frequency),
+        clock_light=phase or clock(light.frequency),
+        clock_heavy=phase or clock(heavy.frequency),
         switch=number(switch),
         vddp=number(VDDP),
         vcp=pwl(vcp),
@@ -353,6 +369,37 @@ def test_window_with_partial_periods(tmp_path):
     assert abs(out["drift_vout_1ma_mv"]) < 2e-3
 
 
+# The phase (points in ns and V) rises to VDDP with a dip to 0.85 V while high
+# and a bump to 0.7 V while low, so a level of 0.9 V or of the mean of the
+# phase (about 0.52 V) finds two edges a period and VDDP itself finds none.
+KICKED = [
+    (0, 0), (10, 0), (11, VDDP), (25, VDDP), (26, 0.85), (35, 0.85), (36, VDDP), (50, VDDP), (51, 0), (80, 0),
+    (81, 0.7), (100, 0.7), (101, 0),
+]
+
+
+def test_clock_level_is_half_the_mean_vddp(tmp_path):
+    points = [(moment * NANO, value) for moment, value in KICKED] + [(1 / FREQUENCY, 0)]
+    folder = dc(tmp_path, phase=pwl(points) + " r=0")
+    time, wave = waves(folder, "dc")
+    phase = wave("v(xdut.xpump.xcco.xa)")
+    window = WINDOWS["1ma"]
+
+    def periods(level):
+        return pump.whole_periods(time, phase, level, window.start, window.stop).cycles
+
+    assert periods(0.5 * pump.mean(time, wave("v(xdut.xpump.vddp)"), window.start, window.stop)) == 21
+    assert periods(0.9) > 40
+    assert periods(pump.mean(time, phase, window.start, window.stop)) > 40
+    with pytest.raises(pump.MeasureError, match="never rises through 1.6"):
+        periods(VDDP)
+
+    out, _ = regbench.dc_figures(folder, WINDOWS)
+
+    assert out["f_cco_1ma_mhz"] == pytest.approx(7.3, rel=1e-3)
+    assert out["f_cco_10ma_mhz"] == pytest.approx(7.3, rel=1e-3)
+
+
 # dc: limits
 
 
@@ -414,7 +461,7 @@ def test_vcp_settling_tolerance(tmp_path, sign, margin):
     if margin < 1:
         assert regbench.dc_figures(folder, WINDOWS)[0]["vcp_10ma_v"] == pytest.approx(VCP + slope * 3 * MICRO, abs=1e-5)
     else:
-        with pytest.raises(regbench.Unsettled, match=r"drift_vcp_1ma_mv: v\(xdut\.vcp\) is not settled") as error:
+        with pytest.raises(regbench.FigureNotSettled, match=r"drift_vcp_1ma_mv: v\(xdut\.vcp\) is not settled") as error:
             regbench.dc_figures(folder, WINDOWS)
         assert error.value.figure == "drift_vcp_1ma_mv"
         assert error.value.drift_mv == pytest.approx(sign * 10.1, rel=1e-3)
@@ -564,6 +611,34 @@ def test_startup_that_never_enters_the_band(tmp_path, monkeypatch, capsys):
     assert out == ""
 
 
+def test_vout_peak_before_the_ramp_end(tmp_path):
+    # VOUT overshoots to 1.3 V at 1.5 us and is back at 1.2 V when the ramp ends at 2 us
+    start(tmp_path, vout=[(0, 0), (1.5 * MICRO, 1.3), (START_RAMP, 1.2), (START_STOP, 1.2)])
+
+    out, lines = regbench.start_figures(tmp_path, START_RAMP, FINAL)
+
+    assert out["vout_peak_v"] == pytest.approx(1.3, abs=1e-9)
+    assert out["startup_us"] == 0.0
+    assert lines == ["vout_peak_v is at 1.5000 us"]
+
+
+# VIN reaches 1.8 V at the ramp end and moves by the given step at 3 us, between
+# the ramp end and the final window.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("move", [9.9e-3, 10.1e-3])
+def test_vin_steady_limit(tmp_path, sign, move):
+    moved = 1.8 + sign * move
+    vin = [(0, 0), (START_RAMP, 1.8), (2.9 * MICRO, 1.8), (3 * MICRO, moved), (START_STOP, moved)]
+    start(tmp_path, vout=SETTLED, vin=vin)
+
+    if move < 10e-3:
+        assert regbench.start_figures(tmp_path, START_RAMP, FINAL)[0]["startup_us"] == pytest.approx(0.94, rel=1e-6)
+    else:
+        message = r"start\.raw: startup_us: v\(vin\) still moves by 10\.100 mV after the ramp end at 2\.000 us"
+        with pytest.raises(BenchError, match=message):
+            regbench.start_figures(tmp_path, START_RAMP, FINAL)
+
+
 # The final window holds 13 whole periods, and is cut to 10 or 9.
 @pytest.mark.parametrize("cycles", [10, 9])
 def test_final_window_min_periods(tmp_path, cycles):
@@ -683,6 +758,31 @@ def test_stress_window_edge(tmp_path, ends, inside):
 
     assert out["max_forward_v"] == pytest.approx(0.35 if inside else 0.1, abs=1e-6)
     assert out["max_forward_start_v"] == pytest.approx(0.35, abs=1e-6)
+
+
+# NG starts 10 mV inside or outside the band that VREF and VIN allow at t = 0
+@pytest.mark.parametrize("ngstart, physical", [(0.69, True), (0.71, False), (-0.09, True), (-0.11, False)])
+def test_stress_start_outside_the_sources(tmp_path, ngstart, physical):
+    run = {"pair": 1.5, "early": 0.3, "steady": 0.1, "ends": 1.5 * MICRO}
+    stress(tmp_path, run, {**run, "ngstart": ngstart})
+
+    if physical:
+        assert regbench.stress_figures(tmp_path, runs=STRESS_RUNS)[0]["max_pair_v"] == pytest.approx(1.5, abs=1e-6)
+    else:
+        message = (
+            rf"stress_10ma\.raw: max_pair_v of the 10 mA start: v\(xdut\.xcore\.ng\) starts at {ngstart:g} V, "
+            r"outside -0\.1 to 0\.7 V that the sources allow at t = 0"
+        )
+        with pytest.raises(BenchError, match=message):
+            regbench.stress_figures(tmp_path, runs=STRESS_RUNS)
+
+
+def test_stress_start_without_a_source(tmp_path):
+    run = {"pair": 1.5, "early": 0.3, "steady": 0.1, "ends": 1.5 * MICRO}
+    stress(tmp_path, run, run, save=["v(xdut.top)", "v(xdut.well)", "v(xdut.junction)", "v(vout)", "v(vin)"])
+
+    with pytest.raises(BenchError, match=r"max_pair_v of the 1 mA start: .*stress_1ma\.raw: no v\(vref\)"):
+        regbench.stress_figures(tmp_path, runs=STRESS_RUNS)
 
 
 def test_stress_missing_node(tmp_path):

@@ -53,7 +53,7 @@ def test_cco_frequency_agrees_with_ngspice_period_count(dc_run):
     assert figures["f_cco_10ma_mhz"] == pytest.approx(counted, rel=0.01)
 
 
-def test_iq_agrees_with_a_hand_sum_of_branch_currents(dc_run, cells, tmp_path):
+def test_iq_agrees_with_branch_currents_of_an_operating_point_and_a_pump_transient(dc_run, cells, tmp_path):
     figures, _, _ = dc_run
     vcp = figures["vcp_1ma_v"]
 
@@ -106,9 +106,9 @@ write pump.raw
     # the string returns its current into VOUT, where it takes over part of the load from MP
     string = pump.mean(time, wave("i(vout)"), periods.first, periods.last)
 
-    hand = 1e6 * (vin_core - 1e-3 + vin_pump - string)
-    print(f"iq hand {hand:.2f} uA (core {1e6 * (vin_core - 1e-3):.2f}, pump half {1e6 * vin_pump:.2f}, string {1e6 * string:.2f}, VCP load {1e6 * vcp_current:.2f}), bench {figures['iq_1ma_ua']:.2f} uA")
-    assert figures["iq_1ma_ua"] == pytest.approx(hand, rel=0.1)
+    summed = 1e6 * (vin_core - 1e-3 + vin_pump - string)
+    print(f"iq summed {summed:.2f} uA (core {1e6 * (vin_core - 1e-3):.2f}, pump half {1e6 * vin_pump:.2f}, string {1e6 * string:.2f}, VCP load {1e6 * vcp_current:.2f}), bench {figures['iq_1ma_ua']:.2f} uA")
+    assert figures["iq_1ma_ua"] == pytest.approx(summed, rel=0.1)
     # the pump's multiplication is the largest share, so a missing factor of two shows
     assert 1e6 * vcp_current > 0.2 * figures["iq_1ma_ua"]
 
@@ -123,15 +123,22 @@ def step_run(cells, tmp_path_factory):
     body = bench_body(STEP_BENCH).replace('"$ROOT/benches/state/cpldo.ic"', str(STATE))
     control = STEP_BENCH.read_text().split(".control", 1)[1]
     control = control.replace("save v(vout) ", "save v(vout) v(xdut.xcore.xamp.x) ", 1)
+    # ngspice's own reading of the release, from the start of the load's fall at 8 us
+    measures = (
+        "meas tran release_top max v(vout) from=8u to=10u\n"
+        "meas tran release_level avg v(vout) from=6u to=8u\n"
+    )
+    control = control.replace("write step.raw\n", "write step.raw\n" + measures, 1)
     deck = f"step at tt\n{sim.header('tt', 27)}.param vdd=1.8\n.include {cells / 'cpldo.spice'}\n{body}\n.control{control}"
-    sim.run(folder, deck, timeout=900)
+    out = sim.run(folder, deck, timeout=900)
     shutil.copy(cells / "cpldo.spice", folder / "cells.spice")
     figures, _ = regbench.step_figures(folder)
-    return folder, figures
+    release = {name: float(value) for name, value in re.findall(r"^(release_top|release_level)\s+=\s+(\S+)", out, re.M)}
+    return folder, figures, release
 
 
-def test_charge_into_ng_agrees_with_a_hand_charge_budget(step_run):
-    folder, figures = step_run
+def test_charge_into_ng_agrees_with_a_charge_budget_of_the_capacitances_at_ng(step_run):
+    folder, figures, _ = step_run
     point = design.load(DESIGN)
     time, wave = read(folder / "step.raw")
     step = regulator.step_start(time, wave("i(vload)"), 1e-3, 10e-3, "i(vload)")
@@ -146,17 +153,17 @@ def test_charge_into_ng_agrees_with_a_hand_charge_budget(step_run):
     cm = 1e-12 * point.cm.c_pf / point.cm.series
     gate = handcalc.gate_capacitance(point.mp.w, point.mp.l, point.mp.fingers)
     to_source = gate.total - gate.drain_overlap
-    hand = c2 * ng + to_source * (ng - vout) + gate.drain_overlap * ng + cm * (ng - x)
+    budget = c2 * ng + to_source * (ng - vout) + gate.drain_overlap * ng + cm * (ng - x)
     print(
-        f"q_ng hand {1e12 * hand:.3f} pC (C2 {1e12 * c2 * ng:.3f}, gate {1e12 * (to_source * (ng - vout) + gate.drain_overlap * ng):.3f}, "
+        f"q_ng budget {1e12 * budget:.3f} pC (C2 {1e12 * c2 * ng:.3f}, gate {1e12 * (to_source * (ng - vout) + gate.drain_overlap * ng):.3f}, "
         f"CM {1e12 * cm * (ng - x):.3f}), bench {figures['q_ng_pc']:.3f} pC over {figures['recovery_us']:.3f} us"
     )
-    assert hand > 0
-    assert 1 / 1.5 < figures["q_ng_pc"] / (1e12 * hand) < 1.5
+    assert budget > 0
+    assert 1 / 1.5 < figures["q_ng_pc"] / (1e12 * budget) < 1.5
 
 
 def test_no_step_reading_agrees_with_the_ripple_of_the_dc_bench(step_run, dc_run):
-    _, figures = step_run
+    _, figures, _ = step_run
     folder = dc_run[2]
     time, wave = read(folder / "dc.raw")
     window = regbench.DC_WINDOWS["1ma"]
@@ -168,3 +175,11 @@ def test_no_step_reading_agrees_with_the_ripple_of_the_dc_bench(step_run, dc_run
     # the reading with no step is the trough of the pump ripple below its mean, so it lies inside the ripple
     assert figures["noload_mv"] < light["ripple_vout_mv"]
     assert 1 / 1.5 < figures["noload_mv"] / trough < 1.5
+
+
+def test_release_overshoot_agrees_with_ngspice_measures(step_run):
+    _, figures, release = step_run
+    measured = 1e3 * (release["release_top"] - release["release_level"])
+    print(f"overshoot_mv {figures['overshoot_mv']:.3f} mV, ngspice max less mean {measured:.3f} mV")
+    assert figures["overshoot_mv"] > 0
+    assert figures["overshoot_mv"] == pytest.approx(measured, rel=0.02)

@@ -179,6 +179,26 @@ def test_settle_tolerance(slope, margin, passed):
         assert error.value.drift == near(drift, rel=1e-5)
 
 
+# Times in steps of 2^-30 s and levels of few bits keep every mean exact, so the
+# drift equals the tolerance of 2^-10 V to the last bit or passes it by 2^-20 V.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("excess, passed", [(0.0, True), (2.0**-20, False)])
+def test_settle_drift_exactly_at_the_tolerance(sign, excess, passed):
+    tick = 2.0**-30
+    time = np.arange(2049) * tick
+    tolerance = 2.0**-10
+    drift = sign * (tolerance + excess)
+    value = np.where(time < 700 * tick, 1.25, 1.25 + drift)
+    periods = Periods(64 * tick, 1344 * tick, 20)
+
+    if passed:
+        assert regulator.settle(time, value, periods, tolerance, "v(vout)") == drift
+    else:
+        with pytest.raises(NotSettled, match=r"v\(vout\) is not settled") as error:
+            regulator.settle(time, value, periods, tolerance, "v(vout)")
+        assert error.value.drift == drift
+
+
 def test_settle_ripple_over_whole_periods_is_no_drift():
     time = grid(6 * MICRO)
     value = sine(time, 0.05, offset=1.2, phase=0.7)

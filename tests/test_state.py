@@ -1,6 +1,8 @@
 import hashlib
+import math
 import re
 import shutil
+import struct
 
 import pytest
 
@@ -77,8 +79,12 @@ def test_each_supply_picks_its_own_corner(tmp_path):
     assert evaluate(text, 1.711, "xdut.vcp", tmp_path) == pytest.approx(2.2)
 
 
+# VIN ramps from 0 over the whole run, so every node ends at a value other than its first
+RISING = SETTLE.replace("Vin vin 0 {vdd}", "Vin vin 0 pwl(0 0 3u {vdd})")
+
+
 def test_table_holds_the_last_values_of_every_node(tmp_path):
-    folder = settle_runs(tmp_path)
+    folder = settle_runs(tmp_path, deck=RISING)
     net = tmp_path / "cpldo.spice"
     net.write_text("* netlist\n")
     text = state.table(folder, LIMITS, net)
@@ -87,8 +93,53 @@ def test_table_holds_the_last_values_of_every_node(tmp_path):
     assert nodes == ["vout", "xdut.vcp"]
     assert "v(vin)" not in text
     for name, vdd in SUPPLIES.items():
+        assert first_value(folder / "spec" / "settle" / name / "settle.raw", "v(vout)") == 0
         assert evaluate(text, vdd, "vout", tmp_path) == pytest.approx(vdd / 3, rel=1e-5)
         assert evaluate(text, vdd, "xdut.vcp", tmp_path) == pytest.approx(2 * vdd / 3, rel=1e-5)
+
+
+def raw_layout(raw):
+    """Variable names, point count and offset of the data of a binary ngspice raw file of real values."""
+    data = raw.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    header = data[:start].decode()
+    points = int(re.search(r"^No\. Points: (\d+)$", header, re.MULTILINE).group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t", header, re.MULTILINE)
+    assert "Flags: real" in header and len(data) == start + 8 * points * len(names)
+    return names, points, start
+
+
+def first_value(raw, name):
+    names, _, start = raw_layout(raw)
+    return struct.unpack_from("<d", raw.read_bytes(), start + 8 * names.index(name))[0]
+
+
+def set_value(raw, name, point, value):
+    """Overwrite the value of variable name at a point of a binary raw file."""
+    names, points, start = raw_layout(raw)
+    point %= points
+    data = bytearray(raw.read_bytes())
+    struct.pack_into("<d", data, start + 8 * (point * len(names) + names.index(name)), value)
+    raw.write_bytes(bytes(data))
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("name", ["v(vout)", "v(xdut.vcp)"])
+def test_non_finite_last_value_fails(tmp_path, name, value):
+    folder = settle_runs(tmp_path, deck=RISING)
+    raw = folder / "spec" / "settle" / "ff_hot" / "settle.raw"
+    set_value(raw, name, -1, value)
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    with pytest.raises(StateError, match=rf"ff_hot/settle\.raw: {re.escape(name)} has no finite last value"):
+        state.table(folder, LIMITS, net)
+
+
+def test_non_finite_value_before_the_last_is_not_the_state(tmp_path):
+    folder = settle_runs(tmp_path, deck=RISING)
+    set_value(folder / "spec" / "settle" / "tt" / "settle.raw", "v(vout)", 0, math.nan)
+    values, _ = state.snapshot(folder / "spec" / "settle" / "tt" / "settle.raw")
+    assert values["vout"] == pytest.approx(1.8 / 3, rel=1e-5)
 
 
 # VCP rises by 0.3 V over the last 2 us, so its mean there lies 0.15 V below its last value
@@ -148,6 +199,77 @@ def test_garbled_raw_fails(tmp_path):
     net.write_text("* netlist\n")
     with pytest.raises(StateError, match="tt/settle.raw"):
         state.table(folder, LIMITS, net)
+
+
+# the held VCP of the state table, read back by supply
+
+HELD = {"ss_cold": 2.31, "tt": 2.22, "ff_hot": 1.93}
+
+
+def limits_file(tmp_path, supplies):
+    path = tmp_path / "limits.toml"
+    path.write_text(
+        "".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\ntemp = 27\nvdd = {vdd}\n' for name, vdd in supplies.items())
+    )
+    return path
+
+
+def held_table(tmp_path, values):
+    path = tmp_path / "cpldo.ic"
+    path.write_text(f"* state\n.ic v(vout)=1.2\n.param vcp_settled={state.choose(state.corners(LIMITS), values)}\n")
+    return path
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("values", [HELD, {"ss_cold": 1.93, "tt": 2.22, "ff_hot": 2.31}])
+def test_held_vcp_of_each_corner(tmp_path, order, values):
+    supplies = dict(sorted(SUPPLIES.items(), key=lambda item: item[1], reverse=order == "falling"))
+    limits = limits_file(tmp_path, supplies)
+    assert state.held(held_table(tmp_path, values), limits) == values
+
+
+def test_held_vcp_of_the_committed_table_agrees_with_ngspice(tmp_path):
+    held = state.held(TABLE, LIMITS)
+    line = next(line for line in TABLE.read_text().splitlines() if line.startswith(".param vcp_settled="))
+    probe = ".ic v(probe)=" + line.split("=", 1)[1]
+    for name, vdd in SUPPLIES.items():
+        assert held[name] == pytest.approx(evaluate(probe, vdd, "probe", tmp_path), abs=1e-9)
+    assert len(set(held.values())) == 3
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("* state\n.ic v(vout)=1.2\n", r"0 lines of \.param vcp_settled, expected one"),
+        (".param vcp_settled=2.2\n.param vcp_settled=2.3\n", r"2 lines of \.param vcp_settled, expected one"),
+        (".param vcp_settled={(vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : nan))}\n", "cannot parse"),
+        (".param vcp_settled={(vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : 1.93)}\n", "cannot parse"),
+        (".param vcp_settled=(vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : 1.93))\n", "cannot parse"),
+        (".param vcp_settled={(vdd <= 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : 1.93))}\n", "cannot parse"),
+        (".param vcp_settled={(vdd < 1.89 ? 2.31 : (vdd < 1.71 ? 2.22 : 1.93))}\n", "do not rise"),
+        (".param vcp_settled={(vdd < 1.71 ? 2.31 : 1.93)}\n", "gives 2 values"),
+        (".param vcp_settled={(vdd < 1.6 ? 2.4 : (vdd < 1.71 ? 2.31 : (vdd < 1.89 ? 2.22 : 1.93)))}\n", "gives 4 values"),
+        (".param vcp_settled={(vdd < 1.71 ? 2.31 : (vdd < 1.99 ? 2.22 : 1.93))}\n", "gives 3 values"),
+        # ngspice takes a supply equal to a split as above it, so ss_cold and tt would share a value
+        (".param vcp_settled={(vdd < 1.62 ? 2.31 : (vdd < 1.8 ? 2.22 : 1.93))}\n", "gives 3 values"),
+    ],
+)
+def test_garbled_held_vcp_fails(tmp_path, text, message):
+    path = tmp_path / "cpldo.ic"
+    path.write_text(text)
+    with pytest.raises(StateError, match=rf"^{re.escape(str(path))}: .*{message}"):
+        state.held(path, LIMITS)
+
+
+def test_held_vcp_with_splits_just_above_the_supplies(tmp_path):
+    path = tmp_path / "cpldo.ic"
+    path.write_text(".param vcp_settled={(vdd < 1.6201 ? 2.31 : (vdd < 1.8001 ? 2.22 : 1.93))}\n")
+    assert state.held(path, LIMITS) == HELD
+
+
+def test_held_vcp_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(StateError, match="absent.ic: file not found"):
+        state.held(tmp_path / "absent.ic", LIMITS)
 
 
 def test_table_without_digest_fails(tmp_path):

@@ -42,7 +42,15 @@ STEP = STEP_AT + LEAVES
 BEFORE = 1 * MICRO
 AFTER = 2 * MICRO
 FINAL = Window("final", 4 * MICRO, 5 * MICRO)
-STOP = 5 * MICRO
+
+# the load falls back to 1 mA after the final window, and VOUT overshoots by RISE_DEPTH 50 ns later
+RELEASE_AT = 5.2 * MICRO
+FALL = 100 * NANO
+RELEASE = RELEASE_AT + LEAVES
+RELEASE_AFTER = 1 * MICRO
+RISE_DEPTH = 0.03
+HIGHEST_AFTER = 50 * NANO
+STOP = RELEASE + RELEASE_AFTER + 10 * NANO
 
 # VOUT falls from the step start to its lowest 100 ns later and is back 500 ns after that
 DEPTH = 0.05
@@ -51,7 +59,7 @@ BACK_AFTER = 600 * NANO
 
 STEP_FIGURES = [
     "undershoot_mv", "undershoot_at_ns", "noload_mv", "vout_final_v", "recovery_us", "q_ng_pc", "vcp_drop_mv",
-    "mu_peak_ua",
+    "mu_peak_ua", "overshoot_mv", "overshoot_at_ns",
 ]
 LIMITS = ROOT / "signoff" / "cpldo.limits.toml"
 GARBLED = CASES / "regbench" / "garbled_raw.txt"
@@ -104,12 +112,12 @@ Xpump kit_pump
 Xdut vout kit_dut
 Vvout vout 0 pwl(0 1.2 {step} 1.2 {lowest} {{1.2-depth}} {back} 1.2)
 Vload vout load 0
-Iload load 0 pwl(0 1m {step_at} 1m {step_top} {{after}})
+Iload load 0 pwl(0 1m {step_at} 1m {step_top} {{after}} {release_at} {{after}} {release_bottom} 1m)
 .control
 save v(vout) v(xdut.vcp) v(xdut.xcore.ng) v(xdut.xcore.xamp.s6) v(xdut.xpump.vddp) v(xdut.xpump.xcco.xa) i(vload)
 + i(v.xdut.xcore.vsense) @r.xdut.xcore.xamp.xrg.rend2[i] @m.xdut.xcore.xamp.xm7.msky130_fd_pr__nfet_01v8[id]
 + {saved}
-tran 1n 5u 0 1n
+tran 1n {stop} 0 1n
 write step.raw
 alterparam after=1m
 alterparam depth=0.002
@@ -134,6 +142,15 @@ STEP_VECTORS = [VOUT, VCP, NG, S6, VDDP, PHASE, LOAD, RG_CURRENT, M7_CURRENT, mu
 
 def dip(step, depth=DEPTH, lowest=LOWEST_AFTER, back=BACK_AFTER, level=VOUT_LEVEL):
     return [(0, level), (step, level), (step + lowest, level - depth), (step + back, level)]
+
+
+def rise(release=RELEASE, depth=RISE_DEPTH, highest=HIGHEST_AFTER, level=VOUT_LEVEL):
+    return [(release, level), (release + highest, level + depth), (release + 5 * highest, level)]
+
+
+def load_corners(top=10e-3, step_at=STEP_AT, release_at=RELEASE_AT, fall=FALL, start=1e-3):
+    """Corners of a load from start that rises to top at step_at and falls back to 1 mA at release_at."""
+    return [(0, start), (step_at, start), (step_at + RISE, top), (release_at, top), (release_at + fall, 1e-3)]
 
 
 def recovery(depth=DEPTH, lowest=LOWEST_AFTER, back=BACK_AFTER, band=regbench.BAND_V):
@@ -195,20 +212,23 @@ def step_run(
     noload_load=None,
     noload_stop=None,
     noload_leave=(),
+    release_at=RELEASE_AT,
+    fall=FALL,
 ):
     """step.raw, step_noload.raw and cells.spice of a run whose load rises at step_at.
 
-    VOUT dips by DEPTH after the step, every other waveform is flat unless
-    given as corners, and currents maps a vector to the corners of its current.
+    VOUT dips by DEPTH after the step and rises by RISE_DEPTH after the
+    release, every other waveform is flat unless given as corners, and
+    currents maps a vector to the corners of its current.
     """
     step = step_at + LEAVES
     points = {
-        VOUT: vout or dip(step),
+        VOUT: vout or dip(step) + rise(release_at + LEAVES),
         VCP: vcp or [(0, VCP_LEVEL)],
         NG: [(0, NG_LEVEL)],
         S6: s6 or [(0, S6_LEVEL)],
         VDDP: [(0, VDDP_LEVEL)],
-        LOAD: load or [(0, 1e-3), (step_at, 1e-3), (step_at + RISE, 10e-3)],
+        LOAD: load or load_corners(step_at=step_at, release_at=release_at, fall=fall),
         RG_CURRENT: [(0, RG_LEVEL)],
         M7_CURRENT: [(0, M7_LEVEL)],
         **{mu(unit): [(0, UNIT_CURRENT)] for unit in range(UNITS)},
@@ -230,7 +250,8 @@ def step_run(
 
 
 def figures(folder, **arguments):
-    return regbench.step_figures(folder, **{"before": BEFORE, "after": AFTER, "final": FINAL, **arguments})
+    windows = {"before": BEFORE, "after": AFTER, "final": FINAL, "release_after": RELEASE_AFTER}
+    return regbench.step_figures(folder, **{**windows, **arguments})
 
 
 @pytest.fixture
@@ -239,6 +260,7 @@ def windows(monkeypatch):
     monkeypatch.setattr(regbench, "STEP_BEFORE", BEFORE)
     monkeypatch.setattr(regbench, "STEP_AFTER", AFTER)
     monkeypatch.setattr(regbench, "STEP_FINAL", FINAL)
+    monkeypatch.setattr(regbench, "RELEASE_AFTER", RELEASE_AFTER)
 
 
 def undershoot_limit():
@@ -261,7 +283,14 @@ def test_step_figures_against_hand_values(tmp_path):
     assert out["q_ng_pc"] == pytest.approx(1e12 * INTO_NG * 0.36 * MICRO, rel=1e-9)
     assert out["vcp_drop_mv"] == pytest.approx(0.0, abs=1e-9)
     assert out["mu_peak_ua"] == pytest.approx(50.0, rel=1e-12)
-    assert lines == ["the load step starts at 1.5010 us", "undershoot_mv is at 1.6010 us, where v(vout) is 1.150000 V"]
+    assert out["overshoot_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert out["overshoot_at_ns"] == pytest.approx(50.0, rel=1e-9)
+    assert lines == [
+        "the load step starts at 1.5010 us",
+        "undershoot_mv is at 1.6010 us, where v(vout) is 1.150000 V",
+        "the load release starts at 5.2010 us",
+        "overshoot_mv is at 5.2510 us, where v(vout) is 1.230000 V",
+    ]
 
 
 @pytest.mark.parametrize("depth", [0.0801, 0.0799])
@@ -324,6 +353,60 @@ def test_mean_before_the_step_is_weighted_by_time(tmp_path):
     assert out["undershoot_mv"] == pytest.approx(1e3 * (level - (VOUT_LEVEL - DEPTH)), abs=1e-6)
 
 
+# the release
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.04), (0.04, 0.02)])
+def test_overshoot_takes_the_higher_of_two_peaks(tmp_path, first, second):
+    vout = dip(STEP) + [(RELEASE, VOUT_LEVEL), (RELEASE + 100 * NANO, VOUT_LEVEL + first)]
+    vout += [(RELEASE + 300 * NANO, VOUT_LEVEL), (RELEASE + 500 * NANO, VOUT_LEVEL + second)]
+    vout += [(RELEASE + 700 * NANO, VOUT_LEVEL)]
+    out, lines = figures(step_run(tmp_path, vout=vout))
+
+    higher = 100 if first > second else 500
+    assert out["overshoot_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert out["overshoot_at_ns"] == pytest.approx(higher, rel=1e-9)
+    assert lines[3] == f"overshoot_mv is at {(RELEASE + higher * NANO) / MICRO:.4f} us, where v(vout) is 1.240000 V"
+
+
+# a dip after the release is no overshoot, while a swapped sense would read it as 20 mV
+def test_dip_after_the_release_is_no_overshoot(tmp_path):
+    vout = dip(STEP) + [(RELEASE, VOUT_LEVEL), (RELEASE + 100 * NANO, VOUT_LEVEL - 0.02), (RELEASE + 300 * NANO, VOUT_LEVEL)]
+    out, _ = figures(step_run(tmp_path, vout=vout))
+
+    assert out["overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert out["undershoot_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_no_release_found(tmp_path):
+    step_run(tmp_path, load=[(0, 1e-3), (STEP_AT, 1e-3), (STEP_AT + RISE, 10e-3)])
+
+    message = r"step\.raw: overshoot_mv: i\(vload\): no step found, the load comes no closer to its level after"
+    with pytest.raises(BenchError, match=message):
+        figures(tmp_path)
+
+
+# The release falls inside the final window, so none is left after it.
+def test_release_before_the_final_window_ends(tmp_path):
+    step_run(tmp_path, release_at=FINAL.stop - 500 * NANO)
+
+    with pytest.raises(BenchError, match=r"step\.raw: overshoot_mv: i\(vload\): no step found, the load starts at"):
+        figures(tmp_path)
+
+
+# The run ends 10 ns before or after the window after the release.
+@pytest.mark.parametrize("offset", [-10 * NANO, 10 * NANO])
+def test_run_ending_in_the_window_after_the_release(tmp_path, offset):
+    step_run(tmp_path, stop=RELEASE + RELEASE_AFTER + offset)
+
+    if offset > 0:
+        assert figures(tmp_path)[0]["overshoot_mv"] == pytest.approx(30.0, abs=1e-6)
+    else:
+        message = r"step\.raw: overshoot_mv: v\(vout\): window 5\.201e-06 to 6\.201e-06 s lies outside the run"
+        with pytest.raises(BenchError, match=message):
+            figures(tmp_path)
+
+
 # recovery and the charge into NG
 
 
@@ -384,8 +467,8 @@ def test_reversed_current_is_counted_with_its_sign(tmp_path, device):
     "load",
     [
         pytest.param([(0, 1e-3)], id="flat"),
-        pytest.param([(0, 1e-3), (STEP_AT, 1e-3), (STEP_AT + RISE, 5.5e-3)], id="half_way"),
-        pytest.param([(0, 1e-3), (STEP_AT, 1e-3), (STEP_AT + RISE, 9.909e-3)], id="short_of_the_band"),
+        pytest.param(load_corners(top=5.5e-3), id="half_way"),
+        pytest.param(load_corners(top=9.909e-3), id="short_of_the_band"),
     ],
 )
 def test_no_step_found(tmp_path, load):
@@ -397,14 +480,14 @@ def test_no_step_found(tmp_path, load):
 
 
 def test_step_just_inside_the_band_of_the_level_after(tmp_path):
-    step_run(tmp_path, load=[(0, 1e-3), (STEP_AT, 1e-3), (STEP_AT + RISE, 9.911e-3)])
+    step_run(tmp_path, load=load_corners(top=9.911e-3))
 
     assert figures(tmp_path)[0]["undershoot_mv"] == pytest.approx(50.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, passed", [(1.089e-3, True), (1.091e-3, False), (0.909e-3, False)])
 def test_load_starting_away_from_the_level_before(tmp_path, first, passed):
-    step_run(tmp_path, load=[(0, first), (STEP_AT, first), (STEP_AT + RISE, 10e-3)])
+    step_run(tmp_path, load=load_corners(start=first))
 
     if passed:
         assert figures(tmp_path)[0]["undershoot_mv"] == pytest.approx(50.0, abs=0.1)
@@ -449,10 +532,11 @@ def test_step_early_for_the_mean_before_it(tmp_path, offset):
 @pytest.mark.parametrize("offset", [-10 * NANO, 10 * NANO])
 def test_run_ending_in_the_window_after_the_step(tmp_path, offset):
     final = Window("final", 2.4 * MICRO, 3.4 * MICRO)
-    step_run(tmp_path, stop=STEP + AFTER + offset)
+    step_run(tmp_path, stop=STEP + AFTER + offset, release_at=3.42 * MICRO, fall=50 * NANO)
 
     if offset > 0:
-        assert figures(tmp_path, final=final)[0]["undershoot_mv"] == pytest.approx(50.0, abs=1e-6)
+        out = figures(tmp_path, final=final, release_after=30 * NANO)[0]
+        assert out["undershoot_mv"] == pytest.approx(50.0, abs=1e-6)
     else:
         message = r"step\.raw: undershoot_mv: v\(vout\): window 1\.501e-06 to 3\.501e-06 s lies outside the run"
         with pytest.raises(BenchError, match=message):
@@ -468,7 +552,7 @@ def test_noload_run_ending_in_the_window_after_the_step(tmp_path):
 
 
 def test_run_ending_before_the_final_window(tmp_path):
-    step_run(tmp_path, stop=STOP - 10 * NANO)
+    step_run(tmp_path, stop=FINAL.stop - 10 * NANO)
 
     message = r"step\.raw: the run ends at 4\.990 us, before the final window ends at 5\.000 us"
     with pytest.raises(BenchError, match=message):
@@ -598,8 +682,10 @@ def test_mu_units_come_from_the_amplifier_only(tmp_path, capsys, windows):
 
 def test_cli_prints_what_signoff_reads(tmp_path):
     step_at = 2.5 * MICRO
-    stop = regbench.STEP_FINAL.stop
-    folder = step_run(tmp_path, step_at=step_at, stop=stop, vout=dip(step_at + LEAVES))
+    release_at = regbench.STEP_FINAL.stop
+    stop = release_at + LEAVES + regbench.RELEASE_AFTER + 10 * NANO
+    vout = dip(step_at + LEAVES) + rise(release_at + LEAVES)
+    folder = step_run(tmp_path, step_at=step_at, stop=stop, vout=vout, release_at=release_at)
     command = [sys.executable, "-m", "ocaps.regbench", "step", "--folder", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
@@ -609,6 +695,8 @@ def test_cli_prints_what_signoff_reads(tmp_path):
     assert located == [
         "the load step starts at 2.5010 us",
         "undershoot_mv is at 2.6010 us, where v(vout) is 1.150000 V",
+        "the load release starts at 8.0010 us",
+        "overshoot_mv is at 8.0510 us, where v(vout) is 1.230000 V",
     ]
     assert printed["undershoot_mv"] == pytest.approx(50.0, abs=1e-4)
     assert printed["recovery_us"] == pytest.approx(0.36, rel=1e-5)
@@ -646,6 +734,9 @@ def test_charge_into_ng_against_a_sense_source(tmp_path):
         back=number(STEP + BACK_AFTER),
         step_at=number(STEP_AT),
         step_top=number(STEP_AT + RISE),
+        release_at=number(RELEASE_AT),
+        release_bottom=number(RELEASE_AT + FALL),
+        stop=number(STOP),
         saved=" ".join(f"@m.xdut.xcore.xamp.xmu_{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in range(UNITS)),
         **corners,
     )

@@ -1,3 +1,4 @@
+import itertools
 import re
 import shutil
 import subprocess
@@ -13,8 +14,7 @@ from ocaps.measure import stress
 from ocaps.measure.stress import StressError
 
 STRESS = CASES / "stress"
-# run folders that signoff wrote for the pass bench, cut down to four devices
-SIGNOFF = CASES.parent / "fixtures" / "signoff"
+EXTRACTED = CASES / "extracted"
 TRANSIENT = "tran 10n 3u\nwrite out.raw"
 
 
@@ -22,6 +22,35 @@ def simulate(folder, body, control=TRANSIENT):
     deck = "* stress scan testbench\n" + sim.header("tt", 27) + body.strip() + "\n.control\n" + control.strip() + "\n.endc\n.end\n"
     sim.run(folder, deck)
     return folder / "out.raw", folder / "run.sp"
+
+
+def write_raw(path, time, waves):
+    """Write a binary ngspice raw file of a transient from time and a waveform per node."""
+    names = ["time", *waves]
+    lines = [
+        "Title: * stress scan synthetic run",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(time)}",
+        "Variables:",
+        "\t0\ttime\ttime",
+        *(f"\t{index}\tv({node})\tvoltage" for index, node in enumerate(waves, start=1)),
+        "Binary:",
+    ]
+    data = np.column_stack([time, *waves.values()]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
+
+
+def write_deck(path, lines):
+    path.write_text("* stress scan synthetic deck\n" + "\n".join(lines) + "\n.end\n")
+
+
+def synthetic(folder, lines, time, waves):
+    raw, netlist = folder / "out.raw", folder / "run.sp"
+    write_raw(raw, np.asarray(time, dtype=float), {node: np.asarray(wave, dtype=float) for node, wave in waves.items()})
+    write_deck(netlist, lines)
+    return raw, netlist
 
 
 def variables(raw):
@@ -110,7 +139,65 @@ Vjunction junction 0 pwl(0 1.0 1u {junction} 3u {junction})
     assert verdict.passed is passed
 
 
+# An nfet and a pfet share the terminal and body nodes, and the junction
+# figures are cached per node pair, so each must keep its own sense. The
+# n-diffusion of the nfet 0.2 V below its p-body is forward, and the
+# p-diffusion of the pfet 0.2 V below its n-well is reverse.
+@pytest.mark.parametrize("order", ["nfet first", "pfet first"])
+def test_shared_junction_nodes_keep_their_sense(tmp_path, order):
+    lines = [
+        "XN term body term body sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "XP term body term body sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+    ]
+    if order == "pfet first":
+        lines.reverse()
+    raw, netlist = synthetic(tmp_path, lines, [0.0, 1e-6, 2e-6], {"term": [0.8] * 3, "body": [1.0] * 3})
+    report = stress.scan(raw, netlist)
+    pairs = {peak.device: peak.volts for peak in report.pairs}
+    forward = {peak.device: peak for peak in report.forward}
+
+    assert pairs == pytest.approx({"xn": 0.2, "xp": 0.2}, abs=1e-12)
+    assert forward["xn"].volts == pytest.approx(0.2, abs=1e-12)
+    assert forward["xn"].terminals == "s-b"
+    assert forward["xp"].volts == pytest.approx(-0.2, abs=1e-12)
+    assert report.max_forward.device == "xn"
+
+
 # picking the worst
+
+# The ports are listed here and not taken from stress.PAIRS, so that a pair
+# missing from the table still has its case.
+KIT_DEVICES = {
+    "nfet": ("sky130_fd_pr__nfet_01v8 w=1 l=0.15", ("d", "g", "s", "b")),
+    "pfet": ("sky130_fd_pr__pfet_01v8 w=1 l=0.15", ("d", "g", "s", "b")),
+    "res": ("sky130_fd_pr__res_xhigh_po w=0.35 l=10", ("r0", "r1", "sub")),
+    "cap": ("sky130_fd_pr__cap_mim_m3_1 w=10 l=10", ("c0", "c1")),
+}
+EVERY_PAIR = [
+    (kind, high, low) for kind, (_, ports) in KIT_DEVICES.items() for high, low in itertools.combinations(ports, 2)
+]
+
+
+# The pair under test holds 2.0 V and every other pair of the device 1.2 V at
+# most, while the decoy capacitor holds 1.5 V, so a pair left out of the table
+# hands the worst pair to another pair or to the decoy.
+@pytest.mark.parametrize("kind, high, low", EVERY_PAIR)
+def test_every_pair_can_be_the_worst(tmp_path, kind, high, low):
+    model, ports = KIT_DEVICES[kind]
+    others = iter((0.8, 1.1))
+    levels = {port: 2.0 if port == high else 0.0 if port == low else next(others) for port in ports}
+    raw, netlist = synthetic(
+        tmp_path,
+        [f"XDUT {' '.join('n' + port for port in ports)} {model}", "XDECOY decoy 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"],
+        [0.0, 1e-6, 2e-6],
+        {"decoy": [1.5] * 3} | {"n" + port: [level] * 3 for port, level in levels.items()},
+    )
+    report = stress.scan(raw, netlist)
+
+    assert report.max_pair.device == "xdut"
+    assert report.max_pair.kind == kind
+    assert report.max_pair.terminals == f"{high}-{low}"
+    assert report.max_pair.volts == pytest.approx(2.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("order", ["forward", "reverse"])
@@ -185,6 +272,25 @@ def test_window(tmp_path):
         "max_forward_v": False,
         "max_forward_window_v": True,
     }
+
+
+def test_window_peak_on_its_last_sample(tmp_path):
+    # The run peaks at 2.0 V at 1 us, before the window. Inside 1.5 to 3.5 us
+    # the sample at 3 us holds 1.5 V, above both interpolated ends (1.25 V
+    # and 0.75 V).
+    raw, netlist = synthetic(
+        tmp_path,
+        ["XP drn 0 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15"],
+        [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6],
+        {"drn": [0.0, 2.0, 0.5, 1.5, 0.0, 0.0]},
+    )
+    report = stress.scan(raw, netlist, window=(1.5e-6, 3.5e-6))
+
+    assert report.max_pair.volts == pytest.approx(2.0, abs=1e-12)
+    assert report.max_forward.volts == pytest.approx(2.0, abs=1e-12)
+    for peak in (report.max_pair_window, report.max_forward_window):
+        assert peak.volts == pytest.approx(1.5, abs=1e-12)
+        assert peak.time == pytest.approx(3e-6, rel=1e-9)
 
 
 def test_window_outside_the_run_fails(tmp_path):
@@ -515,14 +621,17 @@ def test_plain_deck(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "folder, names, left_out",
+    "cells, names, left_out",
     [
-        ("extracted", ["xdut.x0", "xdut.x1", "xdut.x2", "xdut.x3"], {"C": 6, "R": 94, "V": 4}),
-        ("schematic", ["xdut.xmp_0", "xdut.xmp_1", "xdut.xmp_2", "xdut.xmp_3"], {"V": 4}),
+        ("layout.spice", ["xdut.x0", "xdut.x1"], {"C": 3, "R": 11, "V": 4}),
+        ("schematic.spice", ["xdut.xmp_0", "xdut.xmp_1"], {"V": 4}),
     ],
 )
-def test_signoff_netlists(folder, names, left_out):
-    netlist = stress.Netlist(SIGNOFF / folder / "run.sp")
+def test_signoff_netlists(tmp_path, cells, names, left_out):
+    shutil.copy(EXTRACTED / "run.sp", tmp_path / "run.sp")
+    shutil.copy(EXTRACTED / cells, tmp_path / "cells.spice")
+    (tmp_path / "models.spice").write_text(sim.header("tt", 27))
+    netlist = stress.Netlist(tmp_path / "run.sp")
     devices, counted = stress.flatten(netlist)
 
     assert [device.path for device in devices] == names
@@ -533,7 +642,7 @@ def test_signoff_netlists(folder, names, left_out):
 
 
 def test_extracted_netlist_node_names(tmp_path):
-    shutil.copy(SIGNOFF / "extracted" / "cells.spice", tmp_path / "cells.spice")
+    shutil.copy(EXTRACTED / "layout.spice", tmp_path / "cells.spice")
     raw, netlist = simulate(
         tmp_path,
         """
@@ -547,9 +656,14 @@ Vg ng 0 pwl(0 0 1u 1.6 3u 1.6)
     )
     report = stress.scan(raw, netlist)
 
-    assert report.devices[0].nodes["d"] == "xdut.vout__label1xt9"
-    assert len(report.devices) == 4
-    assert report.left_out == {"C": 6, "R": 94, "V": 4}
+    assert report.devices[0].nodes == {
+        "d": "xdut.vin__label0xt12",
+        "g": "xdut.ng__label2xt31",
+        "s": "xdut.vout__label1xt8",
+        "b": "xdut.vout__label1xt5",
+    }
+    assert len(report.devices) == 2
+    assert report.left_out == {"C": 3, "R": 11, "V": 4}
     # VIN to VOUT less the drop of the wiring resistors, and the bodies sit on
     # VOUT, so a junction sees no more than the wiring drops of the ramp
     assert report.max_pair.volts == pytest.approx(0.6, abs=0.005)
@@ -652,6 +766,18 @@ def test_nan_value(bench, tmp_path):
 
     with pytest.raises(StressError, match=r"nan\.raw: v\(mid\) is NaN"):
         stress.scan(edited, bench[1])
+
+
+def test_time_not_starting_at_zero(tmp_path):
+    raw, netlist = synthetic(
+        tmp_path,
+        ["XC1 top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"],
+        [1e-6, 2e-6, 3e-6],
+        {"top": [1.0, 1.0, 1.0]},
+    )
+
+    with pytest.raises(StressError, match=r"out\.raw: time starts at 1\.0000 us, not at 0"):
+        stress.scan(raw, netlist)
 
 
 def test_time_not_increasing(bench, tmp_path):

@@ -45,6 +45,11 @@ def whole_periods(time, value, level, start, stop, min_cycles=1, *, name="value"
     level = _number(level, "level")
     min_cycles = _count(min_cycles, "min_cycles")
     low, high = _span(time, value, start, stop, name)
+    # An edge through samples on level sits at the first of them, so a window
+    # that starts on a sample keeps the sample before it to find such an edge there.
+    if low > 0 and time[low] == start:
+        low -= 1
+        _finite(time, value, low, low, name)
     edges = _edges(time[low : high + 1], value[low : high + 1], level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) == 0:

@@ -128,11 +128,11 @@ class Verdict:
 
 
 def worst(peaks):
-    best = None
+    largest = None
     for peak in peaks:
-        if best is None or peak.volts > best.volts:
-            best = peak
-    return best
+        if largest is None or peak.volts > largest.volts:
+            largest = peak
+    return largest
 
 
 @dataclass
@@ -584,12 +584,12 @@ def scan(raw, netlist, window=None, only=()):
 
     def window_peak(wave, ends):
         """Largest of wave from start to stop, given its values interpolated at both ends."""
-        best = max(zip(ends, (start, stop)), key=lambda peak: peak[0])
+        largest = max(zip(ends, (start, stop)), key=lambda peak: peak[0])
         if last > first:
             point = first + int(wave[first:last].argmax())
-            if wave[point] >= best[0]:
-                best = (float(wave[point]), float(time[point]))
-        return best
+            if wave[point] >= largest[0]:
+                largest = (float(wave[point]), float(time[point]))
+        return largest
 
     buffer = np.empty(len(time))
     pair_peaks = {}
@@ -631,34 +631,34 @@ def scan(raw, netlist, window=None, only=()):
     forward = []
     forward_window = [] if window is not None else None
     for device in devices:
-        whole_best = inside_best = None
+        whole_largest = inside_largest = None
         for high, low in PAIRS[device.kind]:
             whole, inside = pair_peak(row[device.nodes[high]], row[device.nodes[low]])
-            if whole_best is None or whole[0] > whole_best[0]:
-                whole_best = (*whole, f"{high}-{low}")
-            if inside is not None and (inside_best is None or inside[0] > inside_best[0]):
-                inside_best = (*inside, f"{high}-{low}")
-        pairs.append(Peak(device.path, device.kind, device.model, whole_best[2], whole_best[0], whole_best[1]))
+            if whole_largest is None or whole[0] > whole_largest[0]:
+                whole_largest = (*whole, f"{high}-{low}")
+            if inside is not None and (inside_largest is None or inside[0] > inside_largest[0]):
+                inside_largest = (*inside, f"{high}-{low}")
+        pairs.append(Peak(device.path, device.kind, device.model, whole_largest[2], whole_largest[0], whole_largest[1]))
         if pairs_window is not None:
             pairs_window.append(
-                Peak(device.path, device.kind, device.model, inside_best[2], inside_best[0], inside_best[1])
+                Peak(device.path, device.kind, device.model, inside_largest[2], inside_largest[0], inside_largest[1])
             )
 
         if device.kind not in ("nfet", "pfet"):
             continue
         sign = 1.0 if device.kind == "pfet" else -1.0
         body = row[device.nodes["b"]]
-        whole_best = inside_best = None
+        whole_largest = inside_largest = None
         for terminal in ("s", "d"):
             whole, inside = junction_peak(sign, row[device.nodes[terminal]], body)
-            if whole_best is None or whole[0] > whole_best[0]:
-                whole_best = (*whole, f"{terminal}-b")
-            if inside is not None and (inside_best is None or inside[0] > inside_best[0]):
-                inside_best = (*inside, f"{terminal}-b")
-        forward.append(Peak(device.path, device.kind, device.model, whole_best[2], whole_best[0], whole_best[1]))
+            if whole_largest is None or whole[0] > whole_largest[0]:
+                whole_largest = (*whole, f"{terminal}-b")
+            if inside is not None and (inside_largest is None or inside[0] > inside_largest[0]):
+                inside_largest = (*inside, f"{terminal}-b")
+        forward.append(Peak(device.path, device.kind, device.model, whole_largest[2], whole_largest[0], whole_largest[1]))
         if forward_window is not None:
             forward_window.append(
-                Peak(device.path, device.kind, device.model, inside_best[2], inside_best[0], inside_best[1])
+                Peak(device.path, device.kind, device.model, inside_largest[2], inside_largest[0], inside_largest[1])
             )
 
     return Report(

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending. Both exit 0, so CI passes on either, while `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. `make signoff` prints the verdict line again as its last line, after the comparison, and CI ends with it, after the pending list. No release is cut while the verdict is OPEN.
 
-Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures) `make cost` (the cost of a transient time step, with and without KLU) `make pump` (the design-time benches of the pump half and its oscillator at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see doc/pump.md), `make loopgain` (the design-time AC loop gain of the amplifier with VCP held, in build/regulator/loopgain/loopgain.md) `make state` (the settled state that the dc and step benches start from, benches/state/cpldo.ic, which must be made again after every change of the regulator's netlist, see doc/regulator.md) and `make step-held` (the design-time step bench with VCP held, see doc/step.md). CI runs `make pump` and `make loopgain` too.
+Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures), `make cost` (the cost of a transient time step, with and without KLU), `make pump` (the design-time benches of the pump half and its oscillator at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see "Pump half of the regulator"), `make loopgain` (the design-time AC loop gain of the amplifier with VCP held, in build/regulator/loopgain/loopgain.md), `make state` (the settled state that the dc and step benches start from, benches/state/cpldo.ic, which must be made again after every change of the regulator's netlist, see "The regulator", Benches) `make step-held` (the design-time step bench with VCP held, see "The load step", Benches) and `make crossings` (the dc and stress benches at crossings of the specification's ranges from signoff/crossings.toml, and the dc bench at ff_hot on the 40 mismatch seeds, see "The regulator", Crossings). CI runs `make pump` and `make loopgain` too.
 
 ## Tools
 
@@ -37,15 +37,15 @@ The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `ma
 | `templates/` | Jinja2 SPICE templates of every cell |
 | `layout/` | layout generators that write Magic Tcl |
 | `benches/` | ngspice decks that `signoff` runs |
-| `signoff/` | `cpldo.toml`, the locked limits `cpldo.limits.toml` and the pending list |
-| `doc/` | cell notes, flow costs and the design review table |
-| `tests/` | pytest tests, `tests/cases` for own inputs, `tests/fixtures` for files that another tool wrote (see its README) |
+| `signoff/` | `cpldo.toml`, the locked limits `cpldo.limits.toml`, the pending list and `crossings.toml`, the design-time corners that `signoff run` never reads |
+| `doc/` | the cell documents, "Flow and its cost" and the table "Design review findings" |
+| `tests/` | pytest tests, with their own inputs in `tests/cases` and the planted faults in `tests/faults` |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
-| `cpldo_pass` | laid out, DRC, LVS and RC extraction through `signoff` | the pass device MP, see doc/pass.md |
-| `cpldo_pump_half` | schematic, with its cells `cpldo_prereg`, `cpldo_cco`, `cpldo_pump` and `cpldo_string` | pre-regulator, oscillator, pump and feedback string, see doc/pump.md |
-| `cpldo_amp`, `cpldo_core` | schematic | error amplifier, pull-up drive, RG and C2, and with MP and CL the core that design runs drive with VCP held, see doc/regulator.md |
-| `cpldo` | schematic, signed off on the schematic items of the dc, start, stress and step benches; layout not built yet | the whole regulator, see doc/regulator.md and, for the load step, doc/step.md |
+| `cpldo_pass` | laid out, DRC, LVS and RC extraction through `signoff` | the pass device MP, see "Pass device MP" |
+| `cpldo_pump_half` | schematic, with its cells `cpldo_prereg`, `cpldo_cco`, `cpldo_pump` and `cpldo_string` | pre-regulator, oscillator, pump and feedback string, see "Pump half of the regulator" |
+| `cpldo_amp`, `cpldo_core` | schematic | error amplifier, pull-up drive, RG and C2, and with MP and CL the core that design runs drive with VCP held, see "The regulator" |
+| `cpldo` | schematic, whose items of the dc, start, stress and step benches are met on the schematic, and no layout yet | the whole regulator, see "The regulator" and, for the load step, "The load step" |

@@ -30,7 +30,7 @@ The cost of a time step was measured with `make cost` on 2026-12-22 at tt. bench
 
 ## Cost of a pump cycle
 
-The pump half on the schematic (111 kit devices, no layout yet) was timed by `rusage` in every run of `make pump` on 2026-12-22, one ngspice thread a run, with Gear integration and a 0.2 ns largest step. One pump cycle cost 0.58 s of analysis time in pump_loop at tt (99 cycles in 57.6 s, 0.81 ms a time point), 0.22 s in pump_alone at tt and about 0.59 s in pump_start. The largest step sets the number of time points, so the cost of a cycle grows as the frequency falls. With a 1 ns largest step pump_loop at tt took 18.3 s, 0.18 s a cycle, with the same VCP to 0.1 mV. Both are far above the 50 to 62 ms a cycle that the simulation budget assumed for the pump with the pass array, and the miss is on the pending list. The whole `make pump`, with the cco bench, took 254 s of wall time and 796 s of CPU on the 8-core machine. doc/pump.md gives every run.
+The cost of a pump cycle in the design-time benches of the pump half is given in "Pump half of the regulator", Cost. The whole `make pump` of 2026-12-22, with the cco bench, took 254 s of wall time and 796 s of CPU on the 8-core machine.
 
 ## Cost of the first cell
 
@@ -46,30 +46,32 @@ The figures below come from one run on 2026-12-22 of `signoff run signoff/cpldo.
 
 The extracted netlist of `cpldo_pass` holds 200 MOSFETs, 4,245 resistors and 20 capacitors, against 200 MOSFETs in the schematic.
 
-One ngspice run of benches/pass.sp on that netlist at tt took 16.2 to 17.6 s of CPU (two runs, one thread). Reading the models took 0.14 to 0.22 s of it, reading the models and the netlist 0.54 to 0.76 s, and reading them with one operating point 1.3 s. Nearly all of the rest is the DC sweep of 326 points, about 48 ms a point, which the resistor network of the extraction dominates. signoff uses the kit's continuous model files, which load far faster than the 11 s that the architecture's budget assumed for sky130.lib.spice, so the fixed cost of a bench is about 1 s and the budget of a transient bench is set by the cost per time step of the extracted netlist.
+One ngspice run of benches/pass.sp on that netlist at tt took 16.2 to 17.6 s of CPU (two runs, one thread). Reading the models took 0.14 to 0.22 s of it, reading the models and the netlist 0.54 to 0.76 s, and reading them with one operating point 1.3 s. Nearly all of the rest is the DC sweep of 326 points, about 48 ms a point, which the resistor network of the extraction dominates. signoff uses the kit's continuous model files, which load far faster than the 11.2 s a run that finding B4 of "Design review of the charge-pump regulator plan" took for sky130.lib.spice, so the fixed cost of a bench is about 1 s and the budget of a transient bench is set by the cost per time step of the extracted netlist.
 
 With KLU, the whole `signoff run` took 11.3 s of wall time and 26.4 s of CPU on 2026-12-22 (GNU time, the same machine), against 28.4 s and 74.5 s without it.
 
 `bash .ci/run` on a clean clone of commit fbc0965, with its processes held to two cores (`taskset -c 0,1`), an empty HOME and no stdin, took 52.3 s of wall time and 65.6 s of CPU on 2026-12-22, the creation of `.venv` and the pip installs included.
 
-With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit 0848878, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 713 s of wall time and 1,016 s of CPU on 2026-12-22, well inside the 60 minutes. The tests took about 80 s of it, and `make pump` (pump_alone, pump_loop and pump_start at three corners, the crossing and the cco bench, about 700 s of ngspice analysis) took most of the rest. An earlier run of commit ea7542c, before the cco bench, took 522 s.
+With the pump half and `make pump` added, `bash .ci/run` on a clean clone of commit 0848878, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 713 s of wall time and 1,016 s of CPU on 2026-12-22, well inside the 60 minutes of the CI budget in "OCAPS architecture", Budgets. The tests took about 80 s of it, and `make pump` (pump_alone, pump_loop and pump_start at three corners, the crossing and the cco bench, about 700 s of ngspice analysis) took most of the rest. An earlier run of commit ea7542c, before the cco bench, took 522 s.
 
 ## Cost of the regulator benches
 
-The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200 fingers) was timed by `rusage` in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23, eight runs side by side on the 8-core machine, one ngspice thread a run.
+The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200 fingers) was timed on its first design, with MP at L 0.5 µm, by `rusage` in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23, eight runs side by side on the 8-core machine, one ngspice thread a run.
 
 | Bench | Runs in `signoff run` | Simulated time, largest step | Analysis time a run |
 |---|---:|---|---:|
 | dc | 43 (3 corners and 40 mismatch samples) | 14 µs, 1 ns | 35 to 44 s |
 | start | 3 | 30 µs, 1 ns | 51 to 58 s |
 | stress | 1 (ff_hot) and 3 for overstress_corners, which signoff shares | 2 × 24 µs, 0.2 ns | 307 to 327 s |
-| step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 2 × 8 µs, 1 ns | 28 to 33 s elapsed (`signoff run` of 2026-12-23) |
+| step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 10 µs with the step and the release, and 8 µs with no step, 1 ns | 69 to 84 s elapsed with eight runs side by side (`make signoff` of 2026-12-23, after the release was added) |
 | settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s |
+| dc_crossing (`make crossings` only) | 0 | 61.5 µs, 1 ns | 13 runs in 266 s of wall time and 1,673 s of CPU on the 8-core machine (its `signoff sim` command of `make crossings`, 2026-12-23) |
+| stress at the crossings (`make crossings` only) | 0 | 2 × 24 µs, 0.2 ns | 10 runs in 692 s of wall time and 2,993 s of CPU on the 8-core machine (its `signoff sim` command of `make crossings`, 2026-12-23) |
 
-A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step, and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
+A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step (the dc bench at tt, 14 µs at about 8 MHz), and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
 
-`make signoff` of 2026-12-23, with the dc, start and stress benches under `signoff run`, took 545 s of wall time and 41.5 minutes of CPU on the 8-core machine (GNU time), of which the spec step took 540 s. The 49 regulator runs average about 55 s of CPU, within the 70 s of the budget.
+`make signoff` of 2026-12-23, with the dc, start and stress benches under `signoff run`, took 545 s of wall time and 41.5 minutes of CPU on the 8-core machine (GNU time), of which the spec step took 540 s. The 49 regulator runs average about 55 s of CPU, within the 70 CPU seconds a bench of the budget in "OCAPS architecture", Budgets.
 
-`bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
+`bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
 
-With the step bench and the faults pass_half and c2_removed_undershoot added, and the tests of the step bench and its hand comparisons, `bash .ci/run` on a clean clone of commit f157222, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 2,087 s of wall time (34 min 47 s) and 3,702 s of CPU on 2026-12-23, within the 60 minutes. The tests took 153 s, the spec step of `signoff run` 1,313 s, the faults 96 s, and `make pump` most of the rest. `make signoff` of the same day on the 8-core machine took 545 s of wall time and 2,749 s of CPU (GNU time).
+With the step bench and the faults pass_half and c2_removed_undershoot added, and the tests of the step bench and its comparisons with a second computation, `bash .ci/run` on a clean clone of commit f157222, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 2,087 s of wall time (34 min 47 s) and 3,702 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 153 s, the spec step of `signoff run` 1,313 s, the faults 96 s, and `make pump` most of the rest. `make signoff` of the same day on the 8-core machine took 545 s of wall time and 2,749 s of CPU (GNU time).

@@ -1,6 +1,6 @@
 # Pass device MP (`cpldo_pass`)
 
-MP is the source follower of the regulator: 200 fingers of nfet_01v8_lvt, W 10 µm and L 0.3 µm each, 2,000 µm in all, as designs/cpldo.toml gives them. L 0.3 µm is the shortest finger that the layout generator draws, and it is chosen because the undershoot row needs the least gate charge (doc/step.md). The fingers sit in one deep n-well. The p-well inside it is tied to VOUT, so MP has no body effect, and the deep n-well is tied to VIN.
+MP is the source follower of the regulator: 200 fingers of nfet_01v8_lvt, W 10 µm and L 0.3 µm each, 2,000 µm in all, as designs/cpldo.toml gives them. L 0.3 µm is the shortest finger that the layout generator draws, and it is chosen because the undershoot row needs the least gate charge (see "The load step", Attempts). The fingers sit in one deep n-well. The p-well inside it is tied to VOUT, so MP has no body effect, and the deep n-well is tied to VIN.
 
 | Port | Net in the regulator | Layer of the label |
 |---|---|---|
@@ -18,7 +18,7 @@ layout/pass.py writes the Magic Tcl. The fingers are drawn by Magic's sky130 dev
 - A p-tap strip between each pair of rows keeps every n-diffusion within 15 µm of a tap in the deep n-well, which the kit's latch-up rule asks for.
 - The p-tap ring (VOUT) lies inside the deep n-well, the n-tap ring (VIN) on its edge with the kit's n-well ring, and the substrate ring (VSS) outside. Each ring is closed, carries a metal 1 ring over its local interconnect, and is reached from its bus by via 1 where the bus crosses it.
 
-The generator draws fingers of 0.3 µm and longer, and 2.22 µm and wider. Below that the kit's generator staggers the gate contacts and widens the finger pitch to 0.48 µm, which the straps and gate bars here do not follow, so it refuses such a design point with one line. A probe on 2026-12-22 at L 0.15 µm failed drc and lvs, while L 0.3 µm with 200 fingers and L 0.5 µm with 100 fingers passed both (`signoff run --only drc,lvs` on copies of the design point of that day, which had L 0.5 µm). Shorter fingers are on the pending list. On a finger narrower than 2.22 µm the source and drain straps are too low for the 0.26 µm via 1 box that the kit's `via1_draw` accepts. The kit then skips the via with only a message, which leaves the straps open, so lvs fails while drc passes, and the build fails on that message as well. With 200 fingers of L 0.5 µm, drc and lvs passed at W 2.22 µm and 2.23 µm and lvs failed at 2.21 µm (`signoff run --only drc,lvs` on copies of the design point, 2026-12-22). This probe was not repeated at L 0.3 µm.
+The generator draws fingers of 0.3 µm and longer, and 2.22 µm and wider. Below that the kit's generator staggers the gate contacts and widens the finger pitch to 0.48 µm, which the straps and gate bars here do not follow, so it refuses such a design point with one line. A probe on 2026-12-22 at L 0.15 µm failed drc and lvs, while L 0.3 µm with 200 fingers and L 0.5 µm with 100 fingers passed both (`signoff run --only drc,lvs` on copies of the design point of that day, which had L 0.5 µm). Shorter fingers are pending as miss:layout:pass_short_l. On a finger narrower than 2.22 µm the source and drain straps are too low for the 0.26 µm via 1 box that the kit's `via1_draw` accepts. The kit then skips the via with only a message, which leaves the straps open, so lvs fails while drc passes, and the build fails on that message as well. With 200 fingers of L 0.5 µm, drc and lvs passed at W 2.22 µm and 2.23 µm and lvs failed at 2.21 µm (`signoff run --only drc,lvs` on copies of the design point, 2026-12-22). This probe was not repeated at L 0.3 µm.
 
 The cell measures 52.7 µm by 56.6 µm, 2,983 µm² (the area figure of the signoff run below, `make signoff` of 2026-12-23). In the same run drc, lvs and pex of the cell pass, and lvs matches 200 devices and 4 ports.
 
@@ -60,7 +60,7 @@ The same runs gave these figures.
 | ss_cold | 0.5858 | 0.5861 | 3.97 | 4.05 |
 | ff_hot | 0.4098 | 0.4101 | 3.87 | 3.99 |
 
-The table in the section First-cut sizing of "OCAPS architecture" was made at L 0.5 µm (0.500 and 0.631 V at tt, 0.571 and 0.685 V at ss and -40 °C, 0.413 and 0.570 V at ff and 125 °C), and the schematic at L 0.5 µm agreed with it within 2.5 mV (`make signoff` of 2026-12-22). At L 0.3 µm the VGS of the schematic at 1 mA and 10 mA differ from it by +6.6 and -6.4 mV at tt, +14.8 and +2.8 mV at ss_cold and -3.2 and -14.8 mV at ff_hot.
+The table of VGS in "OCAPS architecture", First-cut sizing, was made at L 0.5 µm, and the schematic at L 0.5 µm agreed with it within 2.5 mV (`make signoff` of 2026-12-22). At L 0.3 µm the VGS of the schematic at 1 mA and 10 mA differ from it by +6.6 and -6.4 mV at tt, +14.8 and +2.8 mV at ss_cold and -3.2 and -14.8 mV at ff_hot.
 
 ## Gate capacitance against a hand calculation
 
@@ -87,4 +87,4 @@ The same test file simulates MP at 10 mA at tt with the continuous models of the
 
 A missing or doubled overlap term, or 1/2 in place of 2/3, takes the gate ratio to 1.28, 0.79 or 1.21, and a doubled drain overlap takes the drain ratio to 0.55, so each fails. The gate band holds near this bias only. With far fewer fingers at the same 10 mA the ratio passed 1.0 at L 0.5 µm (2026-12-22), and the band must then be worked out again.
 
-Finding B1 of "Design review of the charge-pump regulator plan" took 4.8 pF for Cgs and Cgb at ff_hot with MP at L 0.5 µm, where the bench less the overlap to the drain gave 5.4 pF (`make signoff` of 2026-12-22). At L 0.3 µm the gate capacitance of the schematic bench less the overlap to the drain (0.48 pF) gives 3.4 pF at ff_hot and tt and 3.5 pF at ss_cold for Cgs and Cgb at 10 mA (`make signoff` of 2026-12-23), about 29 % less than the review assumed. doc/step.md gives the undershoot with this gate charge.
+Finding B1 of "Design review of the charge-pump regulator plan", Budgets, took 4.8 pF for Cgs and Cgb at ff_hot with MP at L 0.5 µm, where the bench less the overlap to the drain gave 5.4 pF (`make signoff` of 2026-12-22). At L 0.3 µm the gate capacitance of the schematic bench less the overlap to the drain (0.48 pF) gives 3.4 pF at ff_hot and tt and 3.5 pF at ss_cold for Cgs and Cgb at 10 mA (`make signoff` of 2026-12-23), about 29 % less than the finding assumed. The undershoot with this gate charge is given in "The load step", Figures.

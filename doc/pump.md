@@ -26,11 +26,11 @@ The pump half makes VCP, the supply of the gate of MP, about 1 V above VOUT. It 
 
 | Item | Architecture | Built | Reason |
 |---|---|---|---|
-| VDDP | 1.70 V | 1.50 V | The clock and gate nodes overshoot their rails by 0.2 to 0.25 V at the edges, which are below 1 ns while a flying node is not yet loaded by a switch. With VDDP at 1.55 V the gate drivers still reached 1.81 to 1.83 V in pump_loop at ss_cold and ff_hot (trapezoidal integration) |
+| VDDP | 1.70 V | 1.50 V | The clock and gate nodes overshoot their rails by 0.2 to 0.25 V at the edges, which are below 1 ns while a flying node is not yet loaded by a switch. With VDDP at 1.55 V the gate drivers still passed 1.8 V in pump_loop at ss_cold and ff_hot with trapezoidal integration (finding P2 of "Design review findings") |
 | VDDP decoupling | none | 18 nfet_01v8 gate capacitors, about 60 pF | Each edge draws several pC from VDDP, and the pass device is a current source at that speed. With 10 pF of MIM VDDP moved by 0.2 to 0.4 V peak to peak in the design runs, which were not kept |
 | VLO rail | a driver with a low level near 0.2 V | a divider from VDDP with 2 pF of MIM | Without the capacitor the gate charge lifted VLO to 1.0 V at each edge, the input switch stayed weak and the flying node dipped 1.3 V below VDDP |
-| Ring inverters | not stated | nfet_01v8_lvt and pfet_01v8_lvt | With nfet_01v8 and pfet_01v8 the top frequency was 6.1 MHz at ss_cold against 12.3 MHz at ff_hot, too low for VCP at ss_cold. With lvt devices it is 11.0 to 11.7 MHz at the three corners |
-| String | MF1 W 5 µm, RF3 50 kΩ, about 5 µA | MF1 and the diode W 2 µm, RF3 150 kΩ, 0.8 to 1.3 µA | RF3 carries more of the drop at ff_hot, where the diodes drop least. The string does not yet track MP, see the open items |
+| Ring inverters | not stated | nfet_01v8_lvt and pfet_01v8_lvt | With nfet_01v8 and pfet_01v8 the top frequency was 6.1 MHz at ss_cold against 12.3 MHz at ff_hot, too low for VCP at ss_cold. The top frequency with lvt devices is that of pump_alone in Figures |
+| String | MF1 W 5 µm, RF3 50 kΩ, about 5 µA | MF1 and the diode W 2 µm, RF3 150 kΩ, 0.8 to 1.3 µA | RF3 carries more of the drop at ff_hot, where the diodes drop least. The string does not yet track MP, pending as miss:pump:vcp_tracking |
 
 ## Benches
 
@@ -62,7 +62,7 @@ The figures of this section come from `make pump` of 2026-12-23, run on the desi
 | pump_start ss_cold | 8.35 | 2.426 | 1.226 | 24.8 | 1.514, 1.538 | 1.770 | 0.110 (0.371) |
 | pump_start ff_hot | 5.30 | 1.969 | 0.769 | 48.3 | 1.546, 1.595 | 1.781 | 0.228 (0.247) |
 
-VIN draws 87.5, 77.0 and 97.7 µA in pump_loop at tt, ss_cold and ff_hot, and 78.7 µA in the crossing, of which the pump takes about twice the 21.5 to 22.6 µA it delivers. In pump_alone at ss_cold, with VDDP at 1.55 V and the CCO at its top frequency, 20 µA leaves VCP at 2.537 V, so the pump reaches the 2.4 V that ss_cold needs. The closed loop settles below the top frequency at every corner (7.05, 8.35 and 5.30 MHz against 11.49, 11.00 and 11.71 MHz). In pump_start VDDP follows VIN to within 17 to 37 mV at VIN = 1.5 V, reaches 1.692 V (tt) and 1.666 V (ff_hot) when VIN passes 1.75 V, and peaks at 1.702, 1.608 and 1.735 V. VCP - VOUT stays at or below 1.204, 1.298 and 0.965 V through the start, and the pump starts at every corner. The pump's junctions are forward-biased by at most 0.250 V in steady operation, which meets the 0.3 V rule at every corner. During the ramp the output switches reach 0.348 V at tt and 0.371 V at ss_cold.
+VIN draws 87.5, 77.0 and 97.7 µA in pump_loop at tt, ss_cold and ff_hot, and 78.7 µA in the crossing, of which the pump takes about twice the 21.5 to 22.6 µA it delivers. In pump_alone at ss_cold, with VDDP at 1.55 V and the CCO at its top frequency, 20 µA leaves VCP above the 2.4 V that ss_cold needs (finding O1 of "Design review of the charge-pump regulator plan"). The closed loop settles below the top frequency at every corner. In pump_start VDDP follows VIN to within 17 to 37 mV at VIN = 1.5 V, reaches 1.692 V (tt) and 1.666 V (ff_hot) when VIN passes 1.75 V, and peaks at 1.702, 1.608 and 1.735 V. VCP - VOUT stays at or below 1.204, 1.298 and 0.965 V through the start, and the pump starts at every corner. The pump's junctions are forward-biased by at most 0.250 V in steady operation, which meets the 0.3 V rule of "OCAPS architecture", Pump, at every corner. During the ramp the output switches reach 0.348 V at tt and 0.371 V at ss_cold.
 
 **Oscillator.** The cco bench gave these frequencies against the sensed current, with VDDP at 1.52 V (the same `make pump` run). With no sensed current the ring runs at its top frequency, at or below 11.42 MHz at every corner. A sensed current above Ib0 leaves only the floor, 1.49 to 2.93 MHz.
 
@@ -74,7 +74,7 @@ VIN draws 87.5, 77.0 and 97.7 µA in pump_loop at tt, ss_cold and ff_hot, and 78
 
 **Flying node and reverse charge.** In pump_alone the flying node peaks at 2.617 V (tt), 2.676 V (ss_cold) and 2.463 V (ff_hot), and the input switches carry 2.49, 1.56 and 3.38 pC a cycle back from the flying node to VDDP. There VCP sits above VDDP + |VTH| at the top frequency, so the input switch, whose gate is at VDDP in that phase, conducts backwards. The channel current that ngspice gives for a kit MOSFET does not change sign with its direction, so pumpbench signs it by the two terminal voltages.
 
-**The architecture's fallback.** Cross-coupled nfet_01v8 input switches in a p-well at VDDP, each gated by the other flying node, were tried in pump_alone and pump_loop on a copy of the rendered netlist (not committed), with CR of 20 pF. In pump_alone they left VCP at 2.951, 2.859 and 2.920 V at tt, ss_cold and ff_hot and carried 0.081, 0.042 and 0.165 pC a cycle backwards, with every pair at or below 1.762 V and every junction at or below 0.267 V. In pump_loop they gave VCP - VOUT of 1.213, 1.391 and 0.927 V, pairs at or below 1.769 V and junctions at or below 0.178 V. The fallback needs no gate drivers and no VLO rail, and it holds more VCP at ff_hot, where VCP is shortest. The sizing of the load step tried them in the whole regulator (doc/step.md, attempts 7, 11 to 13 and 18), where they raised VCP at ff_hot by about 0.11 V and cut iq by about 10 µA but slowed the CCO at ff_hot to 4.7 MHz, and with the other changes of the load step they gained only 3 mV of undershoot. The committed design keeps the planned pfet input switches.
+**The architecture's fallback.** Cross-coupled nfet_01v8 input switches in a p-well at VDDP, each gated by the other flying node, were tried in pump_alone and pump_loop on a copy of the rendered netlist (not committed), with CR of 20 pF. In pump_alone they left VCP at 2.951, 2.859 and 2.920 V at tt, ss_cold and ff_hot and carried 0.081, 0.042 and 0.165 pC a cycle backwards, with every pair at or below 1.762 V and every junction at or below 0.267 V. In pump_loop they gave VCP - VOUT of 1.213, 1.391 and 0.927 V, pairs at or below 1.769 V and junctions at or below 0.178 V. The fallback needs no gate drivers and no VLO rail, and it holds more VCP at ff_hot, where VCP is shortest. The sizing of the load step tried them in the whole regulator (see "The load step", Attempts), and the committed design keeps the planned pfet input switches.
 
 **Integration and step.** These runs were made with CR of 20 pF. With the trapezoidal method the largest pair in pump_loop moved between 1.70 and 1.82 V from one 0.5 µs window to the next, because the method rings after the sub-ns edges. With Gear, pump_loop at tt gave the same VCP to 0.1 mV with largest steps of 1, 0.2 and 0.1 ns, largest pairs of 1.672, 1.665 and 1.681 V and forward voltages of 0.204, 0.221 and 0.230 V, so the benches use Gear and 0.2 ns.
 
@@ -88,15 +88,15 @@ Equation 9 of the paper gives the frequency of a closed-loop pump, f = N·I / (C
 | ss_cold | 21.54 | 0.543 | 9.93 | 8.35 | 54 | 24.7 |
 | ff_hot | 22.65 | 1.063 | 5.32 | 5.30 | 106 | 48.3 |
 
-Equation 9 agrees within 19 %. Equation 10 overstates the ripple by 2.2 to 2.3 times, because in this pump each branch delivers its charge in its own half period, and half of it (37, 27 and 53 mV) lies within 20 % of the runs. The model replaces this hand calculation.
+Equation 9 agrees within 19 %. Equation 10 overstates the ripple by 2.2 to 2.3 times, because in this pump each branch delivers its charge in its own half period, and half of it (37, 27 and 53 mV) lies within 20 % of the runs. The model is to replace this calculation, and its comparison with ngspice is pending as unbuilt:model:pump_frequency and unbuilt:model:pump_ripple.
 
 ## MF1 shorted
 
-tests/test_pump_fault.py renders a copy of the templates in which MF1 is shorted (its drain and gate joined to VCP) and runs pump_loop at ff_hot. No current then reaches the mirror, and the CCO runs at its top frequency for that VDDP, 9.32 MHz. VCP settles at 2.096 V, VCP - VOUT at 0.896 V, and the largest terminal pair of any device is 1.632 V (a gate driver of the input switches). No pair passes 1.8 V, as the review of the plan predicted: the pump's output at its top frequency with this load, not the string, limits VCP. These figures were found with CR of 20 pF. The test renders the current design, so it now runs with CR of 40 pF and asserts the same figures within 0.05 V. The layout fault diode_short_stress stays open with this analysis.
+tests/test_pump_fault.py renders a copy of the templates in which MF1 is shorted (its drain and gate joined to VCP) and runs pump_loop at ff_hot. No current then reaches the mirror, and the CCO runs at its top frequency for that VDDP, 9.32 MHz. VCP settles at 2.096 V, VCP - VOUT at 0.896 V, and the largest terminal pair of any device is 1.632 V (a gate driver of the input switches). No pair passes 1.8 V, as finding R3.2 of "Design review of the charge-pump regulator plan" predicted: the pump's output at its top frequency with this load, not the string, limits VCP. These figures were found with CR of 20 pF. The test renders the current design, so it now runs with CR of 40 pF and asserts the same figures within 0.05 V. The layout fault diode_short_stress stays open with this analysis.
 
 ## Cost
 
-The analysis time of one ngspice transient on the schematic, as `rusage` reports it in each run's log of the same `make pump` run (one thread), is given below. The largest step of 0.2 ns sets the number of time points, so the cost of a pump cycle grows as the frequency falls.
+The analysis time of one ngspice transient on the schematic of the pump half (111 kit devices), as `rusage` reports it in each run's log of the same `make pump` run (one thread), is given below. The largest step of 0.2 ns sets the number of time points, so the cost of a pump cycle grows as the frequency falls.
 
 | Bench | Simulated | Time points | Analysis s (tt, ss_cold, ff_hot) | ms a time point | s a pump cycle at tt |
 |---|---|---|---|---|---|
@@ -104,4 +104,6 @@ The analysis time of one ngspice transient on the schematic, as `rusage` reports
 | pump_loop | 14 µs | 71,100 to 71,800 | 106.6, 101.0, 98.2 | 1.38 to 1.49 | 1.08 |
 | pump_start | 30 µs | 151,900 to 152,800 | 167.0, 157.3, 132.9 | 0.88 to 1.10 | about 0.79 |
 
-The crossing, which ran after the three benches had finished, took 58.5 s against 101.0 s for pump_loop at ss_cold with nearly the same number of time points, so the times in the table include the load of the machine during that run. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run on 2026-12-22 with CR of 20 pF.
+The crossing, which ran after the three benches had finished, took 58.5 s against 101.0 s for pump_loop at ss_cold with nearly the same number of time points, so the times in the table include the load of the machine during that run.
+
+In `make pump` of 2026-12-22, made with CR of 20 pF, pump_loop at tt took 57.6 s for 99 cycles, 0.58 s a cycle (0.81 ms a time point), pump_alone at tt 0.22 s a cycle and pump_start about 0.59 s. With a 1 ns largest step pump_loop at tt took 18.3 s for 15,411 time points, 0.18 s a cycle, in a separate run of the same day. Both are far above the 50 to 62 ms a cycle that finding B4 of "Design review of the charge-pump regulator plan" took for the pump with the pass array, and the miss is pending as miss:pump:cycle_cost.
