@@ -75,3 +75,5 @@ A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 n
 `bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
 
 With the step bench and the faults pass_half and c2_removed_undershoot added, and the tests of the step bench and its comparisons with a second computation, `bash .ci/run` on a clean clone of commit f157222, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 2,087 s of wall time (34 min 47 s) and 3,702 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 153 s, the spec step of `signoff run` 1,313 s, the faults 96 s, and `make pump` most of the rest. `make signoff` of the same day on the 8-core machine took 545 s of wall time and 2,749 s of CPU (GNU time).
+
+With the release of the load in the step bench, the stress bench on gmin stepping and the tests of the review's planted errors, `bash .ci/run` on a clean clone of commit f2dffa8, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 2,066 s of wall time (34 min 26 s) and 3,668 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 155 s, the spec step of `signoff run` 1,285 s, the faults 122 s, and `make pump` most of the rest.
