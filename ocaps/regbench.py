@@ -153,9 +153,12 @@ def dc_window(raw, time, wave, key, window):
 
 
 def dc_figures(folder, windows=None):
-    windows = windows or DC_WINDOWS
     raw = Path(folder) / "dc.raw"
     time, wave = read(raw)
+    return dc_run_figures(raw, time, wave, windows or DC_WINDOWS)
+
+
+def dc_run_figures(raw, time, wave, windows):
     light = dc_window(raw, time, wave, "1ma", windows["1ma"])
     heavy = dc_window(raw, time, wave, "10ma", windows["10ma"])
 
@@ -204,9 +207,9 @@ def crossing_figures(folder, windows=None, before=None, after=None):
     windows = windows or DC_CROSSING_WINDOWS
     before = STEP_BEFORE if before is None else before
     after = RELEASE_AFTER if after is None else after
-    out, lines = dc_figures(folder, windows)
     raw = Path(folder) / "dc.raw"
     time, wave = read(raw)
+    out, lines = dc_run_figures(raw, time, wave, windows)
     release, located = release_figures(raw, time, wave, windows["10ma"].stop, before, after)
     return {**out, **release}, lines + located
 
