@@ -11,7 +11,7 @@ PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held stress-step ratio test clean
 
 all: signoff
 
@@ -44,7 +44,13 @@ build/gds/cpldo_pass.gds: $(DESIGN) layout/pass.py ocaps/design.py | venv
 	@! grep -n -i -E 'error|must be' build/layout/cpldo_pass.log || { echo "magic reported errors, see build/layout/cpldo_pass.log"; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-build: netlist layout
+# the own extraction of the pass array: signoff's RC extraction with its fingers grouped, see "Pass device MP"
+REDUCED := build/reduced/cpldo_pass.spice
+$(REDUCED): $(LAYOUTS) $(NETLISTS) ocaps/reduce.py | venv
+	signoff extract signoff/passrc.toml cpldo_pass
+	$(PY) -m ocaps.reduce build/extracted/cpldo_pass.spice --out $@
+
+build: netlist layout $(REDUCED)
 
 signoff: build
 	set -o pipefail; signoff run signoff/cpldo.toml | tee $(VERDICT)
@@ -55,7 +61,9 @@ signoff: build
 
 compare: build | venv
 	signoff sim signoff/cpldo.toml pass --schematic
+	signoff sim signoff/passrc.toml pass --out build/pass/rc
 	$(PY) -m ocaps compare-pass --design $(DESIGN) --hand-drop-mv $$($(PY) layout/pass.py $(DESIGN) --drop-mv)
+	$(PY) -m ocaps compare-reduced --design $(DESIGN)
 
 cost: build
 	signoff sim signoff/cpldo.toml pass_tran --corner tt
@@ -91,6 +99,23 @@ crossings: netlist | venv
 	signoff sim signoff/crossings.toml dc_crossing --schematic --out build/crossings/dc
 	signoff sim signoff/crossings.toml stress --schematic --corner $(CROSSINGS) --out build/crossings/stress
 	signoff sim signoff/cpldo.toml dc --schematic --corner ff_hot --samples 40 --out build/crossings/mismatch_ff
+
+# design-time runs of the stress bench at its sign-off step and at a half and a quarter of it, for the step error
+STRESS_STEP := build/stress_step
+stress-step: netlist | venv
+	mkdir -p $(STRESS_STEP)
+	sed 's/^tran 0.5n /tran 0.25n /' benches/stress.sp > $(STRESS_STEP)/stress_half.sp
+	sed 's/^tran 0.5n /tran 0.125n /' benches/stress.sp > $(STRESS_STEP)/stress_quarter.sp
+	test "$$(grep -c '^tran 0.25n ' $(STRESS_STEP)/stress_half.sp)" = 2
+	test "$$(grep -c '^tran 0.125n ' $(STRESS_STEP)/stress_quarter.sp)" = 2
+	signoff sim signoff/stress_step.toml stress stress_half stress_quarter --schematic --out $(STRESS_STEP)/sim
+	$(PY) -m ocaps.stressstep $(STRESS_STEP)/sim --out $(STRESS_STEP)/report.md
+
+# design-time CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array
+ARRAY ?= $(REDUCED)
+ratio: build | venv
+	signoff sim signoff/cpldo.toml dc --corner tt --schematic --samples 0 -j 1 --out build/ratio/sim
+	$(PY) -m ocaps.ratio build/ratio/sim/spec/dc/tt $(ARRAY) --out build/ratio
 
 # the settled state that the dc and step benches start from, regenerated after every change of the regulator's netlist
 state: netlist | venv

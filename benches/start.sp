@@ -8,7 +8,7 @@ Bload vout vss i=1m*tanh(max(v(vout), 0)/0.1)
 .option method=gear
 .control
 save v(vin) v(vout) v(xdut.vcp) v(xdut.xpump.vddp) v(xdut.xpump.xcco.xa) i(vin)
-tran 1n 30u
+tran 2n 16u
 write start.raw
 rusage all
 .endc

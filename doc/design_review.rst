@@ -87,7 +87,7 @@ Pump and oscillator
      - serious
      - The pump benches use Gear with a 0.2 ns largest step, and VDDP is set at 1.50 V.
      - pump_loop at the three corners, and pump_loop at tt with 1, 0.2 and 0.1 ns steps.
-     - Met in `make pump` of 2026-12-23, with the runs at other steps in "Pump half of the regulator", Figures. Whether 0.2 ns is converged is R4.5.
+     - Met in `make pump` of 2026-12-23, with the runs at other steps in "Pump half of the regulator", Figures. The step of the stress bench is R4.5.
    * - O4
      - The trough of the pump ripple adds to the undershoot figure, and a CCO band of 2 to 20 MHz overlapped the loop tones, where a ripple line near a tone leaks into it with a rectangular window.
      - serious
@@ -291,7 +291,7 @@ Pass device
      - blocking
      - The ratio is brought to at most 2 before the psr and loop benches land, by a pass array drawn for few fragments and, where needed, the project's own RC extraction with coarser thresholds, each compared with signoff's extraction on the pass bench.
      - The dc bench at tt with the extracted pass array inside the regulator, its ratio recorded in "Flow and its cost", and VGS of the pass bench on both extractions.
-     - Not built. The project has not measured the ratio, and the 8.9 times of "Design review of the charge-pump regulator plan" rests on a run that is not in the repository, so it is not reproduced.
+     - Met at tt, `make ratio` of 2026-12-23: signoff's extraction of the committed drawing costs 7.32 times the schematic, and the project's own extraction, signoff's network reduced to four groups of fingers, 1.13 times. The own extraction is held to signoff's on the pass bench by `make compare` ("Pass device MP", Own extraction). The 8.9 times of "Design review of the charge-pump regulator plan" rests on a run that is not in the repository, so it is not reproduced.
 
 Benches and flow
 ----------------
@@ -357,9 +357,9 @@ Benches and flow
    * - A5
      - The stress bench with a 0.2 ns largest step over two transients of 24 µs costs several times the average run.
      - serious
-     - The 0.2 ns step is kept, because the pairs at the clock edges depend on the step and the integration method, and the average over all runs stays within 70 CPU seconds.
+     - The 0.2 ns step was kept at first, because the pairs at the clock edges depend on the step and the integration method. The bench now runs two transients of 20 µs at 0.5 ns, and its step error tightens the overstress bar (R4.5).
      - The cost of each bench and of the whole signoff run in "Flow and its cost".
-     - Met on the schematic, `make signoff` of 2026-12-23 ("Flow and its cost", Cost of the regulator benches).
+     - Met on the schematic, the ledger in "Flow and its cost", Ledger, priced from runs of 2026-12-23.
    * - R3.3
      - About 75 runs at 90 s came to more than the 100 CPU minutes of the run budget, and on 2 cores to more than the 60 minutes of CI.
      - serious
@@ -371,7 +371,7 @@ Benches and flow
      - serious
      - One ledger row for every bench that signoff runs and every fault with its extraction, each priced from a run of its own deck.
      - The ledger against the CPU time of the signoff run that CI makes.
-     - Not built. The ledger in "Flow and its cost", Cost of the regulator benches, does not yet hold a row for every bench and fault.
+     - Met, "Flow and its cost", Ledger: one row for every bench that signoff runs and every fault that the specification names, priced from runs of 2026-12-23 where the deck exists and marked as estimates where it does not (psr_lf, psr_hf, loop, the faults on them and the layout faults).
    * - R4.1
      - Tones from 100 kHz over three periods of the lowest tone, at two loads and two amplitudes, cost many times the ledger's price of the loop bench, and miller_quarter runs it again at three corners.
      - blocking
@@ -389,10 +389,10 @@ Benches and flow
      - serious
      - The step error of max_pair_v is found at every corner at half and a quarter of the sign-off step around the peak, and the project's configuration tightens overstress and overstress_corners by it through [limits].
      - The step-error runs in "The regulator", and the tightened bars in signoff/cpldo.toml.
-     - Not built. No step-error run exists, and signoff/cpldo.toml does not tighten either row.
+     - Run, and pending. `make stress-step` of 2026-12-23 found a step error of 27.7 mV at ss_cold ("The regulator", Stress step), and overstress_corners in signoff/cpldo.toml is tightened to 1.7723 V at every corner, where the schematic misses (cpldo:spec:overstress_corners/schematic). signoff's [limits] takes no bar of a specification row, so overstress keeps 1.8 V, with a 'tool:' reason in cpldo:spec:overstress.
    * - R4.7
      - A dc bench shortened to 8.8 µs moves vout_10ma by about as much as the whole change from 1 to 10 mA, so load_reg no longer resolves the load regulation.
      - minor
      - load_reg is read as the stretch figure that includes the remaining settling, or from a later window, and the document says which.
      - load_reg of the shortened bench against the committed 14 µs run at one corner.
-     - Does not apply yet. The dc bench still runs 14 µs with its 10 mA window from 8 to 14 µs ("The regulator", Benches).
+     - Met. The dc bench runs 8.8 µs with its 10 mA window from 4.6 µs, and "The regulator", Benches, says that load_reg includes the remaining settling, which moved vout_10ma by 0.15 to 0.25 mV against the 14 µs bench over the three corners and 40 samples ("The regulator", Bench settings).

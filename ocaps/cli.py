@@ -10,6 +10,8 @@ DEFAULT_SCHEMATIC_VALUES = Path("build/signoff/cpldo.sim.pass/spec/values.csv")
 DEFAULT_EXTRACTED_VALUES = Path("build/signoff/cpldo/spec/values.csv")
 DEFAULT_LIMITS = Path("signoff/cpldo.limits.toml")
 DEFAULT_COMPARISON = Path("build/pass/compare.md")
+DEFAULT_FULL_VALUES = Path("build/pass/rc/spec/values.csv")
+DEFAULT_REDUCED_COMPARISON = Path("build/pass/reduced.md")
 
 
 def check(arguments):
@@ -56,6 +58,29 @@ def compare_pass(arguments):
     return 0 if result.passed and drops.passed else 1
 
 
+def compare_reduced(arguments):
+    out = arguments.out
+    try:
+        out.unlink(missing_ok=True)
+        compare.check_fresh((arguments.schematic, arguments.full, arguments.reduced), arguments.design)
+        corners = compare.read_corners(arguments.limits)
+        results = compare.reduced(
+            compare.read_values(arguments.full, arguments.row_1ma, "layout"),
+            compare.read_values(arguments.reduced, arguments.row_1ma, "layout"),
+            compare.read_values(arguments.full, arguments.row, "layout"),
+            compare.read_values(arguments.reduced, arguments.row, "layout"),
+            compare.read_values(arguments.schematic, arguments.row, "schematic"),
+            corners,
+        )
+        text = compare.reduced_table(results)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text, encoding="utf-8")
+    except OSError as error:
+        raise compare.CompareError(f"{out}: cannot be written ({error.strerror})") from None
+    print(text, end="")
+    return 0 if all(corner.passed for corner in results) else 1
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ocaps", description="Sizing tool for SKY130 analog blocks.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -82,6 +107,19 @@ def parser():
     command.add_argument("--limit-mv", type=float, default=10.0, metavar="MV")
     command.add_argument("--out", type=Path, default=DEFAULT_COMPARISON, metavar="PATH")
     command.set_defaults(run=compare_pass)
+
+    command = commands.add_parser(
+        "compare-reduced", help="compare the own extraction of the pass device with signoff's at every corner"
+    )
+    command.add_argument("--schematic", type=Path, default=DEFAULT_SCHEMATIC_VALUES, metavar="PATH")
+    command.add_argument("--full", type=Path, default=DEFAULT_FULL_VALUES, metavar="PATH")
+    command.add_argument("--reduced", type=Path, default=DEFAULT_EXTRACTED_VALUES, metavar="PATH")
+    command.add_argument("--row", default="pass_vgs_10ma")
+    command.add_argument("--row-1ma", default="pass_vgs_1ma")
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, metavar="PATH")
+    command.add_argument("--limits", type=Path, default=DEFAULT_LIMITS, metavar="PATH")
+    command.add_argument("--out", type=Path, default=DEFAULT_REDUCED_COMPARISON, metavar="PATH")
+    command.set_defaults(run=compare_reduced)
 
     return top
 

@@ -246,3 +246,56 @@ def drop_table(drops):
         f"within {HAND_SHARE[0]} to {HAND_SHARE[1]} of the 10 mA figure: {verdict}"
     )
     return "\n".join(lines) + "\n"
+
+
+# the own extraction against signoff's: VGS within 0.5 mV at both currents, and the strap drop, its extracted less
+# schematic VGS at 10 mA, within 10 %
+REDUCED_VGS_MV = Decimal("0.5")
+REDUCED_DROP_SHARE = (Decimal("0.9"), Decimal("1.1"))
+
+
+@dataclass(frozen=True)
+class Reduced:
+    name: str
+    at_1ma_mv: float
+    at_10ma_mv: float
+    drop_share: float | None
+    passed: bool
+
+
+def reduced(full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic_10ma, corners):
+    """The reduced extraction of MP against signoff's own at every corner."""
+    if not corners:
+        raise CompareError("no corners to compare")
+    results = []
+    for corner in corners:
+        at_1ma = _difference_mv(full_1ma, reduced_1ma, corner, "1 mA")
+        at_10ma = _difference_mv(full_10ma, reduced_10ma, corner, "10 mA")
+        full_drop = _difference_mv(schematic_10ma, full_10ma, corner, "10 mA")
+        reduced_drop = _difference_mv(schematic_10ma, reduced_10ma, corner, "10 mA")
+        near = abs(at_1ma) <= REDUCED_VGS_MV and abs(at_10ma) <= REDUCED_VGS_MV
+        # no drop in signoff's extraction leaves nothing to hold the reduced drop to, which fails the corner
+        if full_drop <= 0:
+            results.append(Reduced(corner, float(at_1ma), float(at_10ma), None, False))
+            continue
+        share = reduced_drop / full_drop
+        passed = near and REDUCED_DROP_SHARE[0] <= share <= REDUCED_DROP_SHARE[1]
+        results.append(Reduced(corner, float(at_1ma), float(at_10ma), float(share), passed))
+    return results
+
+
+def reduced_table(results):
+    lines = [
+        "| Corner | Reduced less signoff's at 1 mA (mV) | At 10 mA (mV) | Strap drop, reduced over signoff's |",
+        "|---|---:|---:|---:|",
+    ]
+    for corner in results:
+        share = "none" if corner.drop_share is None else f"{corner.drop_share:.3f}"
+        lines.append(f"| {corner.name} | {corner.at_1ma_mv:+.3f} | {corner.at_10ma_mv:+.3f} | {share} |")
+    verdict = "PASS" if all(corner.passed for corner in results) else "FAIL"
+    lines.append("")
+    lines.append(
+        f"Own extraction against signoff's, VGS within {REDUCED_VGS_MV} mV and strap drop within "
+        f"{REDUCED_DROP_SHARE[0]} to {REDUCED_DROP_SHARE[1]} of it: {verdict}"
+    )
+    return "\n".join(lines) + "\n"

@@ -44,3 +44,21 @@ def corners(path=LIMITS):
     if not found:
         raise LimitsError(f"{path}: no [[corner]] entries")
     return found
+
+
+def spec_max(name, path=LIMITS):
+    """The max of the specification row name."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise LimitsError(f"{path}: file not found") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise LimitsError(f"{path}: invalid TOML, {' '.join(str(error).split())}") from None
+    rows = [entry for entry in data.get("spec", []) if entry.get("name") == name]
+    if len(rows) != 1:
+        raise LimitsError(f"{path}: {len(rows)} [[spec]] rows named {name}, not one")
+    value = rows[0].get("max")
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise LimitsError(f"{path}: row {name} has no numeric max")
+    return float(value)

@@ -51,8 +51,8 @@ MU_UNIT = re.compile(r"xmu_\d+")
 
 # steady windows of the dc bench at each load
 DC_WINDOWS = {
-    "1ma": Window("1 mA", 0.5e-6, 5e-6),
-    "10ma": Window("10 mA", 8e-6, 14e-6),
+    "1ma": Window("1 mA", 0.5e-6, 4e-6),
+    "10ma": Window("10 mA", 4.6e-6, 8.8e-6),
 }
 # the same windows after a start and 40 us of settling, for the crossings of the specification's ranges
 DC_CROSSING_WINDOWS = {
@@ -65,7 +65,7 @@ VOUT_TOLERANCE_V = 1e-3
 VCP_TOLERANCE_V = 10e-3
 
 RAMP_END = 10e-6
-FINAL_WINDOW = Window("final", 28e-6, 30e-6)
+FINAL_WINDOW = Window("final", 14e-6, 16e-6)
 FINAL_MIN_CYCLES = 10
 FINAL_QUARTER = 2
 BAND_V = 0.024
@@ -88,8 +88,8 @@ START_MARGIN_V = 0.1
 
 # steady window of each transient of the stress deck
 STRESS_RUNS = {
-    "1ma": StressRun("stress_1ma.raw", "1 mA start", 13e-6, 16e-6),
-    "10ma": StressRun("stress_10ma.raw", "10 mA start", 13e-6, 16e-6),
+    "1ma": StressRun("stress_1ma.raw", "1 mA start", 13e-6, 15e-6),
+    "10ma": StressRun("stress_10ma.raw", "10 mA start", 13e-6, 15e-6),
 }
 
 

@@ -409,3 +409,91 @@ def test_bad_limits_file(tmp_path, text, reason):
 def test_missing_limits_file(tmp_path):
     with pytest.raises(CompareError, match=f"{tmp_path / 'limits.toml'}: file not found"):
         compare.read_corners(tmp_path / "limits.toml")
+
+
+# the own extraction against signoff's
+
+FULL_DROP_MV = {"tt": 2.879, "ss_cold": 2.894, "ff_hot": 2.868}
+
+
+def reduced_case(at_1ma=0.0, at_10ma=0.0, share=1.0, corner="ss_cold"):
+    """Values where the reduced extraction lies at_1ma and at_10ma mV from signoff's at one corner, with its strap
+    drop share times signoff's there; elsewhere the two agree."""
+    full_10ma = above(SCHEMATIC, FULL_DROP_MV)
+    full_1ma = above(SCHEMATIC_1MA, {name: drop / 10 for name, drop in FULL_DROP_MV.items()})
+    reduced_10ma = dict(full_10ma)
+    reduced_1ma = dict(full_1ma)
+    reduced_1ma[corner] = float(f"{full_1ma[corner] + at_1ma / 1000:.8f}")
+    reduced_10ma[corner] = float(f"{SCHEMATIC[corner] + share * FULL_DROP_MV[corner] / 1000 + at_10ma / 1000:.8f}")
+    return full_1ma, reduced_1ma, full_10ma, reduced_10ma, SCHEMATIC
+
+
+@pytest.mark.parametrize(
+    "at_1ma, at_10ma, share, passed",
+    [
+        (0.5, 0.0, 1.0, True),
+        (0.51, 0.0, 1.0, False),
+        (-0.51, 0.0, 1.0, False),
+        (0.0, 0.0, 1.1, True),
+        (0.0, 0.0, 1.11, False),
+        (0.0, 0.0, 0.89, False),
+        (0.0, 0.0, 0.9, True),
+    ],
+)
+def test_reduced_limits(at_1ma, at_10ma, share, passed):
+    results = compare.reduced(*reduced_case(at_1ma, at_10ma, share), CORNERS)
+    assert [corner.passed for corner in results] == [True, passed, True]
+
+
+def test_reduced_10ma_just_past_half_a_millivolt_fails():
+    # 0.51 mV more at 10 mA moves the drop share by 0.18, so the share is held at 1 by moving signoff's figure too
+    full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic = reduced_case()
+    full_10ma["tt"] = float(f"{full_10ma['tt'] - 0.00051:.8f}")
+    results = compare.reduced(full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic, CORNERS)
+    assert results[0].at_10ma_mv == pytest.approx(0.51)
+    assert not results[0].passed
+
+
+def test_reduced_fails_with_no_drop_in_signoffs_extraction():
+    full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic = reduced_case()
+    full_10ma["ff_hot"] = schematic["ff_hot"]
+    reduced_10ma["ff_hot"] = schematic["ff_hot"]
+    results = compare.reduced(full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic, CORNERS)
+    assert results[2].drop_share is None and not results[2].passed
+
+
+def test_reduced_refuses_a_missing_corner():
+    full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic = reduced_case()
+    del reduced_1ma["tt"]
+    with pytest.raises(CompareError, match="corner tt missing from the extracted values at 1 mA"):
+        compare.reduced(full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic, CORNERS)
+
+
+def test_reduced_table_gives_the_verdict():
+    text = compare.reduced_table(compare.reduced(*reduced_case(0.6), CORNERS))
+    assert text.splitlines()[-1].endswith(": FAIL")
+    assert "| ss_cold | +0.600 | +0.000 | 1.000 |" in text
+
+
+def test_compare_reduced_command(tmp_path):
+    full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic = reduced_case()
+    design = tmp_path / "cpldo.toml"
+    design.write_text("")
+    os.utime(design, (1, 1))
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    schematic_csv = values_csv(tmp_path / "schematic.csv", schematic, "schematic")
+    full_csv = values_csv(tmp_path / "full.csv", full_10ma, "layout", values_1ma=full_1ma)
+    reduced_csv = values_csv(tmp_path / "reduced.csv", reduced_10ma, "layout", values_1ma=reduced_1ma)
+    out = tmp_path / "reduced.md"
+    arguments = [
+        "compare-reduced", "--schematic", str(schematic_csv), "--full", str(full_csv), "--reduced", str(reduced_csv),
+        "--design", str(design), "--limits", str(limits), "--out", str(out),
+    ]
+    assert cli.main(arguments) == 0
+    assert out.read_text().splitlines()[-1].endswith(": PASS")
+    values_csv(tmp_path / "reduced.csv", reduced_10ma, "layout", values_1ma=above(reduced_1ma, {"tt": 0, "ss_cold": 0, "ff_hot": 0.7}))
+    assert cli.main(arguments) == 1
+    (tmp_path / "full.csv").write_text("row,where\n")
+    assert cli.main(arguments) == 1
+    assert not out.exists()

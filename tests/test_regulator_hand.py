@@ -33,10 +33,11 @@ def dc_run(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("dc")
     body = bench_body(BENCH).replace('"$ROOT/benches/state/cpldo.ic"', str(STATE))
     control = BENCH.read_text().split(".control", 1)[1]
-    # the first and the 21st rising edge after 8 us, so 20 whole periods
+    # the first and the 21st rising edge after the start of the 10 mA window, so 20 whole periods
+    start = f"{regbench.DC_WINDOWS['10ma'].start * 1e6:g}u"
     measures = (
-        f"meas tran edge_first when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=1 td=8u\n"
-        f"meas tran edge_last when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=21 td=8u\n"
+        f"meas tran edge_first when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=1 td={start}\n"
+        f"meas tran edge_last when v(xdut.xpump.xcco.xa)={PHASE_LEVEL_V} rise=21 td={start}\n"
     )
     control = control.replace("write dc.raw\n", "write dc.raw\n" + measures)
     deck = f"dc at tt\n{sim.header('tt', 27)}.param vdd=1.8\n.include {cells / 'cpldo.spice'}\n{body}\n.control{control}"

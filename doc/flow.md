@@ -6,12 +6,15 @@
 |---|---|---|
 | netlist | `ocaps netlist designs/cpldo.toml` | build/netlist/cpldo_pass.spice |
 | layout | `layout/pass.py`, then `magic -dnull -noconsole` on the Tcl | build/layout/cpldo_pass.tcl, build/gds/cpldo_pass.gds |
+| own extraction | `signoff extract signoff/passrc.toml cpldo_pass`, then `python -m ocaps.reduce` | build/extracted/cpldo_pass.spice, build/reduced/cpldo_pass.spice |
 | sign-off | `signoff run signoff/cpldo.toml` | build/signoff/cpldo/report.json, spec/values.csv |
-| comparison | `signoff sim signoff/cpldo.toml pass --schematic`, then `ocaps compare-pass` | build/pass/compare.md |
+| comparison | `signoff sim signoff/cpldo.toml pass --schematic` and `signoff sim signoff/passrc.toml pass`, then `ocaps compare-pass` and `ocaps compare-reduced` | build/pass/compare.md, build/pass/reduced.md |
+| ratio | `make ratio`, the dc bench at tt on the schematic and with MP replaced by the own extraction, `python -m ocaps.ratio` | build/ratio/ratio.md |
+| stress step | `make stress-step`, the stress bench at its step and at a half and a quarter of it, `python -m ocaps.stressstep` | build/stress_step/report.md |
 | cost | `make cost`, the transient of benches/pass_tran.sp with KLU and again with the default solver | build/cost/run.log, build/cost/sparse.out |
 | loop gain | `make loopgain`, `python -m ocaps.loopgain` on cpldo_core with VCP held at every corner and both loads | build/regulator/loopgain/loopgain.md |
 | state | `make state`, `signoff sim` of the settle bench, then `python -m ocaps.state` | benches/state/cpldo.ic (committed) |
-| pump | `make pump`, `signoff sim --schematic` of pump_alone, pump_loop and pump_start at the three corners, of pump_loop at ss, -40 °C with 1.98 V in and of cco, then `python -m ocaps.pumpreport` | build/pump/sim, build/pump/crossing, build/pump/cco, build/pump/report.md |
+| pump (design time, not in CI) | `make pump`, `signoff sim --schematic` of pump_alone, pump_loop and pump_start at the three corners, of pump_loop at ss, -40 °C with 1.98 V in and of cco, then `python -m ocaps.pumpreport` | build/pump/sim, build/pump/crossing, build/pump/cco, build/pump/report.md |
 
 `make signoff` ends by printing the last line of the signoff run again, after the comparison, so the verdict is the last thing it shows. `SIGNOFF PASS` is the only verdict that signs off. `SIGNOFF OPEN` exits 0, because every item that failed is on signoff/pending, so CI passes on it too and prints the pending list, then the verdict once more.
 
@@ -21,7 +24,7 @@ The Python packages are installed with the versions in constraints.txt, which `m
 
 Every simulation uses ngspice's KLU solver, set for all of them by `options = "klu"` in the [spice] table of signoff/cpldo.toml. A run of the pass bench with KLU on 2026-12-22 (`signoff run` and `signoff sim --schematic`) gave the same VGS at 1 mA and 10 mA and the same gate capacitance as the run without it, to the last printed digit (1 µV), at every corner on both netlists.
 
-The cost of a time step was measured with `make cost` on 2026-12-22 at tt. benches/pass_tran.sp steps the gate of the extracted pass array (200 MOSFETs, 4,245 resistors) by 130 mV at 12 MHz for 2 µs with a 1 ns step, 2,293 time points. It is a design-time bench, and no row reads it, so `signoff run` skips it.
+The cost of a time step was measured with `make cost` on 2026-12-22 at tt. benches/pass_tran.sp steps the gate of the extracted pass array (200 MOSFETs, 4,245 resistors) by 130 mV at 12 MHz for 2 µs with a 1 ns step, 2,293 time points. It is a design-time bench, and no row reads it, so `signoff run` skips it. It ran on signoff's own extraction then, and `make cost` now runs it on the own extraction that signoff/cpldo.toml names, which holds 4 devices and 12 resistors.
 
 | Solver | Transient analysis time | Per time step |
 |---|---:|---:|
@@ -56,21 +59,49 @@ With the pump half and `make pump` added, `bash .ci/run` on a clean clone of com
 
 ## Cost of the regulator benches
 
-The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200 fingers) was timed on its first design, with MP at L 0.5 µm, by `rusage` in `signoff sim signoff/cpldo.toml dc start stress --schematic` of 2026-12-23, eight runs side by side on the 8-core machine, one ngspice thread a run.
+The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200 fingers) is simulated with one ngspice thread a run. Each bench below was timed at tt on 2026-12-23 by GNU time around `signoff sim signoff/cpldo.toml BENCH --corner tt --schematic --samples 0 -j 1` (the pass bench without `--schematic`), one run alone on one core of the 8-core machine, so the CPU time includes signoff's start and the post script.
 
-| Bench | Runs in `signoff run` | Simulated time, largest step | Analysis time a run |
-|---|---:|---|---:|
-| dc | 43 (3 corners and 40 mismatch samples) | 14 µs, 1 ns | 35 to 44 s |
-| start | 3 | 30 µs, 1 ns | 51 to 58 s |
-| stress | 1 (ff_hot) and 3 for overstress_corners, which signoff shares | 2 × 24 µs, 0.2 ns | 307 to 327 s |
-| step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 10 µs with the step and the release, and 8 µs with no step, 1 ns | 69 to 84 s elapsed with eight runs side by side (`make signoff` of 2026-12-23, after the release was added) |
-| settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s |
-| dc_crossing (`make crossings` only) | 0 | 61.5 µs, 1 ns | 13 runs in 266 s of wall time and 1,673 s of CPU on the 8-core machine (its `signoff sim` command of `make crossings`, 2026-12-23) |
-| stress at the crossings (`make crossings` only) | 0 | 2 × 24 µs, 0.2 ns | 10 runs in 692 s of wall time and 2,993 s of CPU on the 8-core machine (its `signoff sim` command of `make crossings`, 2026-12-23) |
+| Bench | Runs in `signoff run` | Simulated time, largest step | CPU a run at tt | Newton iterations |
+|---|---:|---|---:|---:|
+| pass | 3 | a DC sweep of 326 points and one AC point, on the own extraction | 2.7 s | |
+| dc | 43 (3 corners and 40 mismatch samples) | 8.8 µs, 2 ns | 15.6 s | 29,800 |
+| start | 3 | 16 µs, 2 ns | 20.6 s | 41,736 |
+| stress | 3, which overstress and overstress_corners share | 2 × 20 µs, 0.5 ns | 123.3 s | 130,987 in the second transient |
+| step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 10 µs with the step and the release, and 8 µs with no step, 1 ns | 38.4 s | 39,380 in the second transient |
+| settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s (before the cut, not timed again) | |
+| dc_crossing (`make crossings` only) | 0 | 61.5 µs, 1 ns | 13 runs in 1,673 s of CPU on the 8-core machine (its `signoff sim` command of `make crossings`, 2026-12-23) | |
 
-A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step (the dc bench at tt, 14 µs at about 8 MHz), and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances the same 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
+The stress bench at 0.2 ns and 24 µs took 307 to 327 s of analysis time a run, the dc bench at 1 ns and 14 µs 35 to 44 s, and the start bench at 1 ns and 30 µs 51 to 58 s (`signoff sim` of 2026-12-23, eight runs side by side, analysis time as ngspice reports it), before the cuts of "The regulator", Bench settings. A pump cycle of the whole schematic costs about 0.25 s of analysis time at a 1 ns largest step, and about 0.8 s at 0.2 ns. With the 200 fingers of MP as repeated instances a 30 µs transient at 0.2 ns took 386 s against 191 s, because the evaluation of the devices dominates (275 s of matrix load time of 386 s).
 
-`make signoff` of 2026-12-23, with the dc, start and stress benches under `signoff run`, took 545 s of wall time and 41.5 minutes of CPU on the 8-core machine (GNU time), of which the spec step took 540 s. The 49 regulator runs average about 55 s of CPU, within the 70 CPU seconds a bench of the budget in "OCAPS architecture", Budgets.
+`make signoff` of 2026-12-23 with the cut benches and the own extraction of the pass array took 441 s of wall time and 1,950 s of CPU on six cores of the 8-core machine (GNU time, `taskset -c 2-7`).
+
+## Ledger
+
+The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: psr_lf, psr_hf and loop at the CPU a run that "OCAPS architecture", Budgets, allows them, and line, noise and the neighbour blocks at guesses. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the ratio that `make ratio` of 2026-12-23 measured for the own extraction of the pass array ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
+
+| Bench or fault | Runs | Simulated time, largest step | CPU a run, schematic (s) | Schematic, all runs (s) | Extracted, all runs (s) |
+|---|---:|---|---:|---:|---:|
+| pass (cpldo_pass, three stretch rows) | 3 | a DC sweep and one AC point | 2.7, on the own extraction | 8 | 8 |
+| dc (vout, iq, load_reg and the mismatch rows) | 43 | 8.8 µs, 2 ns | 15.6 | 671 | 760 |
+| start (startup) | 3 | 16 µs, 2 ns | 20.6 | 62 | 70 |
+| stress (overstress, overstress_corners) | 3 | 2 × 20 µs, 0.5 ns | 123.3 | 370 | 419 |
+| step (undershoot, release_overshoot) | 3 | 10 µs and 8 µs, 1 ns | 38.4 | 115 | 131 |
+| psr_lf, estimate | 3 | 102 µs from the 10 mA state, 4 ns | 160 | 480 | 544 |
+| psr_hf, estimate | 3 | 12 µs from the 10 mA state, 2 ns | 25 | 75 | 85 |
+| loop, estimate | 3 | both loads from their own states, 6 µs each after 1 µs, 1 ns | 40 | 120 | 136 |
+| line (stretch), estimate | 3 | not designed | 40 | 120 | 136 |
+| noise (stretch), estimate | 3 | not designed | 10 | 30 | 34 |
+| pga and att (stretch, neighbour blocks), estimate | 6 | not designed | 10 | 60 | 68 |
+| fault pass_half, the step bench | 3 | as step | 38.4 | 115 | 131 |
+| fault c2_removed_undershoot, the step bench | 3 | as step | 38.4 | 115 | 131 |
+| fault miller_quarter, the loop bench, estimate | 3 | as loop | 40 | 120 | 136 |
+| fault c2_removed, the psr_hf bench, estimate | 3 | as psr_hf | 25 | 75 | 85 |
+| fault diode_short_stress, the stress bench at ff_hot, and the re-extraction of its planted layout, estimate | 1 | as stress | 123.3 | 123 | 190 |
+| drc, lvs and pex of cpldo_pass | | | | 10 | 10 |
+| drc, lvs and pex of cpldo, fault diode_short_lvs and the tool faults, estimate of "OCAPS architecture", Budgets | | | | | 500 |
+| total | | | | 2,669 | 3,574 |
+
+The total lies within 5,400 CPU seconds with 1,826 s to spare, and about 1,900 s of it are estimates. The cost of the estimated rows is checked as each deck lands.
 
 `bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
 

@@ -34,7 +34,7 @@ The pump half makes VCP, the supply of the gate of MP, about 1 V above VOUT. It 
 
 ## Benches
 
-The three design-time benches are plain decks in benches/ that `make pump` runs through `signoff sim --schematic` at tt, ss_cold and ff_hot, one ngspice thread a run, with Gear integration and a 0.2 ns largest step. The post script `python -m ocaps.pumpbench` reads each run's raw file and netlist and prints its figures, and `python -m ocaps.pumpreport` writes build/pump/report.md with every check. `make pump` also runs pump_loop at ss, -40 °C with 1.98 V in (the crossing). None of these benches has a specification row, so `signoff run` leaves them out.
+The three design-time benches are plain decks in benches/ that `make pump` runs through `signoff sim --schematic` at tt, ss_cold and ff_hot, one ngspice thread a run, with Gear integration and a 0.2 ns largest step. The post script `python -m ocaps.pumpbench` reads each run's raw file and netlist and prints its figures, and `python -m ocaps.pumpreport` writes build/pump/report.md with every check. `make pump` also runs pump_loop at ss, -40 °C with 1.98 V in (the crossing). None of these benches has a specification row, so `signoff run` leaves them out, and CI no longer runs `make pump`. The regulator's benches hold the figures of pump_loop and pump_start in the whole regulator at every corner: the dc bench prints the CCO frequency, VCP and its ripple at 1 mA and 10 mA, and the stress bench the largest terminal pair of every device, the steady forward voltage of every junction and the forward voltage over the whole start (see "The regulator", Benches). VDDP's mean and peak, the VIN current of the pump half alone, and all of pump_alone (VCP at the top frequency with 20 µA, the flying node and the reverse charge) and of the cco bench (the frequency against the sensed current) are held by no regulator bench, and they stay design-time checks of `make pump`.
 
 | Bench | Circuit | Stimulus | Window of steady operation |
 |---|---|---|---|

@@ -40,50 +40,52 @@ The sign-off benches of the regulator are plain decks in benches/ that signoff r
 
 | Bench | Stimulus | Largest step | Figures |
 |---|---|---|---|
-| dc | VIN at the corner's supply from a settled state at 1 mA, the load steps to 10 mA at 5 µs, 14 µs in all | 1 ns | vout_1ma, vout_10ma, iq_1ma_ua, iq_10ma_ua, iq_ua, load_reg_mv_ma, ripple_vcp_mv, ripple_vout_mv, f_cco_1ma_mhz, f_cco_10ma_mhz, f_cco_mhz, vcp_1ma_v, vcp_10ma_v and the settling drifts |
-| start | VIN ramps from 0 in 10 µs into 1 mA, 30 µs in all | 1 ns | startup_us, vout_final_v, vout_peak_v |
-| stress | two transients of 24 µs in one run: VIN ramps from 0 in 10 µs into 1 mA, the load steps to 10 mA at 16 µs and back at 20 µs; then the same from a start into 10 mA with the steps to 1 mA and back; every node saved | 0.2 ns | max_pair_v from t = 0 over both transients, max_forward_v in the steady windows (13 to 16 µs), max_forward_start_v over the whole of both |
+| dc | VIN at the corner's supply from a settled state at 1 mA, the load steps to 10 mA at 4 µs, 8.8 µs in all | 2 ns | vout_1ma, vout_10ma, iq_1ma_ua, iq_10ma_ua, iq_ua, load_reg_mv_ma, ripple_vcp_mv, ripple_vout_mv, f_cco_1ma_mhz, f_cco_10ma_mhz, f_cco_mhz, vcp_1ma_v, vcp_10ma_v and the settling drifts |
+| start | VIN ramps from 0 in 10 µs into 1 mA, 16 µs in all | 2 ns | startup_us, vout_final_v, vout_peak_v |
+| stress | two transients of 20 µs in one run: VIN ramps from 0 in 10 µs into 1 mA, the load steps to 10 mA at 15 µs and back at 17.5 µs; then the same from a start into 10 mA with the steps to 1 mA and back; every node saved | 0.5 ns | max_pair_v from t = 0 over both transients, max_forward_v in the steady windows (13 to 15 µs), max_forward_start_v over the whole of both |
 | step | from the settled state at 1 mA the load rises to 10 mA in 100 ns at 2.5 µs and falls back to 1 mA in 100 ns at 8 µs, 10 µs in all, then 8 µs with no step | 1 ns | undershoot_mv, undershoot_at_ns, noload_mv, vout_final_v, recovery_us, q_ng_pc, vcp_drop_mv, mu_peak_ua, overshoot_mv, overshoot_at_ns (see "The load step", Benches) |
 | settle | VIN ramps from 0 in 10 µs into 1 mA, 40 µs in all, every node saved | 1 ns | none; `make state` writes its last time point into benches/state/cpldo.ic, with the mean of VCP over the last 2 µs as `vcp_settled` for the held step bench and the loop gain |
 | dc_crossing | design time only: VIN ramps from 0 in 10 µs into 1 mA, the regulator settles until 40 µs, then the windows of the dc bench at 1 mA (40.5 to 45 µs) and, after a step to 10 mA at 45 µs, at 10 mA (53 to 59 µs), and the load falls back to 1 mA in 100 ns at 59 µs, 61.5 µs in all | 1 ns | the figures of the dc bench, overshoot_mv and overshoot_at_ns |
 
-The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 5 µs at 1 mA and 8 to 14 µs at 10 mA. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 28 to 30 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground. The stress bench finds its operating point by gmin stepping (`.option noopiter`), because the plain Newton start from zero can settle on a second solution that the kit's model of res_xhigh_po allows, in which the voltage coefficient makes the body of the short RG negative at about 48 V across it and NG sits near 4.6 V with VIN at 0. Its post script fails a run in which VOUT, VCP, NG or VDDP starts more than 0.1 V outside the voltages of VIN and VREF at t = 0.
+The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 4 µs at 1 mA and 4.6 to 8.8 µs at 10 mA. The 10 mA window begins 0.6 µs after the step, while VOUT still settles, so vout_10ma and load_reg_mv_ma include the remaining settling (review finding R4.7): against the 14 µs bench it moves vout_10ma by 0.15 to 0.25 mV, about 0.02 to 0.03 mV/mA of load_reg, as large as load_reg itself (see Cost). load_reg is therefore read as a stretch figure that includes the settling and does not resolve the load regulation; it gates nothing. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 14 to 16 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground. The stress bench finds its operating point by gmin stepping (`.option noopiter`), because the plain Newton start from zero can settle on a second solution that the kit's model of res_xhigh_po allows, in which the voltage coefficient makes the body of the short RG negative at about 48 V across it and NG sits near 4.6 V with VIN at 0. Its post script fails a run in which VOUT, VCP, NG or VDDP starts more than 0.1 V outside the voltages of VIN and VREF at t = 0.
 
-The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. The table is picked by the supply alone, so a crossing of the specification's ranges does not start settled from it, and the dc bench then fails its settling test. The crossings are run with dc_crossing instead, which settles from its own ramp and applies the same settling test. The settle runs of `make state` of 2026-12-23, averaged over the whole periods from 34 to 40 µs, gave VOUT of 1.20062, 1.20083 and 1.20100 V and iq of 120.57, 108.34 and 131.25 µA at tt, ss_cold and ff_hot, against 1.20063, 1.20083 and 1.20102 V and 120.55, 108.33 and 131.27 µA in the 1 mA window of the dc bench that starts from their state.
+The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. The table is picked by the supply alone, so a crossing of the specification's ranges does not start settled from it, and the dc bench then fails its settling test. The crossings are run with dc_crossing instead, which settles from its own ramp and applies the same settling test. The settle runs of `make state` of 2026-12-23, averaged over the whole periods from 34 to 40 µs, gave VOUT of 1.20062, 1.20083 and 1.20100 V and iq of 120.57, 108.34 and 131.25 µA at tt, ss_cold and ff_hot, against 1.20064, 1.20084 and 1.20104 V and 120.34, 107.99 and 131.18 µA in the 1 mA window of the dc bench that starts from their state (`signoff run` of 2026-12-23).
 
 ## Figures
 
-All figures are schematic figures from `signoff run signoff/cpldo.toml` of 2026-12-23 on the design with MP at L 0.3 µm, C2 of 5 pF, CR of 40 pF and the drive chosen in "The load step", Attempts. The stress figures are from `signoff sim signoff/cpldo.toml stress --schematic` of the same day, after the stress bench took gmin stepping for its operating point (see Crossings). tt and ss_cold read the same as before, and ff_hot moved from 1.771 to 1.774 V. The figures of the step bench are given in "The load step", Figures.
+All figures are schematic figures from `signoff run signoff/cpldo.toml` of 2026-12-23 (its `make signoff`) on the design with MP at L 0.3 µm, C2 of 5 pF, CR of 40 pF and the drive chosen in "The load step", Attempts, with the benches as cut in Bench settings. The figures of the step bench are given in "The load step", Figures.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | vout_1ma | 1.2006 V | 1.2008 V | 1.2010 V | specification row vout_1ma, 1.176 to 1.224 V |
-| vout_10ma | 1.2008 V | 1.2010 V | 1.2007 V | specification row vout_10ma, 1.176 to 1.224 V |
-| iq_1ma_ua | 120.6 µA | 108.3 µA | 131.3 µA | |
-| iq_10ma_ua | 112.5 µA | 103.0 µA | 118.4 µA | |
-| iq_ua | 120.6 µA | 108.3 µA | 131.3 µA | specification row iq, at most 150 µA |
-| load_reg_mv_ma | -0.022 mV/mA | -0.020 mV/mA | 0.039 mV/mA | specification row load_reg, stretch |
-| ripple_vcp_mv | 42.4 mV | 35.5 mV | 59.3 mV | |
-| ripple_vout_mv | 9.9 mV | 8.1 mV | 12.5 mV | pump ripple budget of "OCAPS architecture", Budgets, 5 mV, missed |
-| f_cco_mhz at 1 mA and 10 mA | 8.30, 7.74 MHz | 9.52, 9.18 MHz | 6.22, 5.58 MHz | CCO range of "OCAPS architecture", Pump, 2 to 12 MHz |
-| vcp_1ma_v, vcp_10ma_v | 2.145, 2.190 V | 2.305, 2.345 V | 1.901, 1.949 V | |
+| vout_10ma | 1.2010 V | 1.2012 V | 1.2009 V | specification row vout_10ma, 1.176 to 1.224 V |
+| iq_1ma_ua | 120.3 µA | 108.0 µA | 131.2 µA | |
+| iq_10ma_ua | 112.8 µA | 103.2 µA | 118.6 µA | |
+| iq_ua | 120.3 µA | 108.0 µA | 131.2 µA | specification row iq, at most 150 µA |
+| load_reg_mv_ma | -0.042 mV/mA | -0.035 mV/mA | 0.014 mV/mA | specification row load_reg, stretch |
+| ripple_vcp_mv | 47.1 mV | 39.0 mV | 59.7 mV | |
+| ripple_vout_mv | 10.1 mV | 8.3 mV | 12.7 mV | pump ripple budget of "OCAPS architecture", Budgets, 5 mV, missed |
+| f_cco_mhz at 1 mA and 10 mA | 8.24, 7.70 MHz | 9.45, 9.11 MHz | 6.20, 5.56 MHz | CCO range of "OCAPS architecture", Pump, 2 to 12 MHz |
+| vcp_1ma_v, vcp_10ma_v | 2.146, 2.191 V | 2.306, 2.346 V | 1.901, 1.950 V | |
 | startup_us | 0 | 0 | 0 | specification row startup, stretch |
 | vout_peak_v during the ramp | 1.210 V | 1.207 V | 1.277 V | |
-| max_pair_v | 1.792 V | 1.768 V | 1.774 V | specification row overstress at ff_hot and the project's row overstress_corners at every corner, at most 1.8 V |
-| max_forward_v, steady | 0.220 V | 0.170 V | 0.223 V | junction rule of "OCAPS architecture", Pump, at most 0.3 V |
-| max_forward_start_v | 0.385 V | 0.383 V | 0.247 V | |
+| max_pair_v | 1.783 V | 1.808 V | 1.774 V | specification row overstress at ff_hot, at most 1.8 V, and the project's row overstress_corners at every corner, at most 1.7723 V (see Stress step) |
+| max_forward_v, steady | 0.202 V | 0.221 V | 0.219 V | junction rule of "OCAPS architecture", Pump, at most 0.3 V |
+| max_forward_start_v | 0.353 V | 0.384 V | 0.252 V | |
 
-The 40 mismatch samples at tt gave VOUT a sigma of 5.12 mV at 1 mA and 5.14 mV at 10 mA, so the mean less and plus 3 sigma spans 1.1865 to 1.2172 V and 1.1867 to 1.2175 V. The first design gave 4.38 and 4.41 mV, and before the divider was widened and M1 and M2 were enlarged, the same samples gave 21 mV. In those samples iq ran from 99.5 to 151.9 µA and the CCO from 6.4 to 12.2 MHz, because the mismatch of the string, of its mirror and of the pull-up drive moves the pump loop. One sample passed the 150 µA of the specification row iq, and the spread is pending as miss:dc:iq_mismatch.
+The cut benches moved the ripple too, which the comparison of Bench settings does not bound. ripple_vout_mv read 9.9, 8.1 and 12.5 mV and ripple_vcp_mv 42.4, 35.5 and 59.3 mV with the 14 µs bench at 1 ns, and the largest pair read 1.792, 1.768 and 1.774 V with the stress bench at 0.2 ns (`signoff run` and `signoff sim` of 2026-12-23 before the cut).
 
-The largest pair of the stress bench lies in the oscillator of the pump half at every corner, on the drain-to-body pair of an input-switch gate driver during the start into 1 mA at tt and ss_cold, and of a ring stage during the start into 10 mA at ff_hot. Within the amplifier of the first design, the largest pairs at ss_cold were 1.54 V on MUC, 1.41 V on M7 and 1.22 V on RG to its n-well, and each half of CM held at most 0.67 V and each half of C2 at most 0.99 V in the start into 10 mA. These were not read again on the present design. The crossing at ss, -40 °C with 1.98 V in (`signoff sim signoff/cpldo.toml stress --schematic --corner ss_cold --at vdd=1.98` of 2026-12-23, not run in CI) read 1.841 V on the drain-to-body pair of a gate buffer of the oscillator at 8.8 µs of the ramp, where VDDP peaked at 1.67 V with VIN at 1.73 V before the pre-regulator took over, and the crossing is pending as miss:pump:crossing_start_pair. The largest forward voltage in steady operation is that of a pump switch. During start-up the output switch of the pump reaches 0.38 V at tt and ss_cold.
+The 40 mismatch samples at tt gave VOUT a sigma of 5.1 mV at 1 mA and at 10 mA, so the mean less and plus 3 sigma spans 1.1865 to 1.2172 V and 1.1869 to 1.2177 V. The first design gave 4.38 and 4.41 mV, and before the divider was widened and M1 and M2 were enlarged, the same samples gave 21 mV. In those samples iq ran from 99.4 to 151.3 µA (mean 122.9 µA, sigma 10.1 µA) and the CCO from 6.3 to 12.1 MHz, because the mismatch of the string, of its mirror and of the pull-up drive moves the pump loop. One sample passed the 150 µA of the specification row iq, and the spread is pending as miss:dc:iq_mismatch.
+
+The largest pair of the stress bench lies in the oscillator of the pump half at every corner, on the drain-to-body pair of an input-switch gate driver during the VIN ramp, GBN in the start into 1 mA at tt and into 10 mA at ff_hot, and GAN in the start into 10 mA at ss_cold. Within the amplifier of the first design, the largest pairs at ss_cold were 1.54 V on MUC, 1.41 V on M7 and 1.22 V on RG to its n-well, and each half of CM held at most 0.67 V and each half of C2 at most 0.99 V in the start into 10 mA. These were not read again on the present design. The crossing at ss, -40 °C with 1.98 V in (`signoff sim signoff/cpldo.toml stress --schematic --corner ss_cold --at vdd=1.98` of 2026-12-23, not run in CI) read 1.841 V on the drain-to-body pair of a gate buffer of the oscillator at 8.8 µs of the ramp, where VDDP peaked at 1.67 V with VIN at 1.73 V before the pre-regulator took over, and the crossing is pending as miss:pump:crossing_start_pair. The largest forward voltage in steady operation is that of a pump switch at tt and ff_hot and of a gate driver of the oscillator at ss_cold. During start-up the output switch of the pump reaches 0.35 V at tt and 0.38 V at ss_cold.
 
 startup_us is 0 at every corner, because VOUT follows the ramp and is within 24 mV of its final value when the ramp ends. VOUT overshoots during the ramp, by 76 mV at ff_hot, while the bias has not yet brought the top of RB to VREF, and the overshoot is pending as miss:start:ramp_overshoot.
 
-Two figures were compared with a second computation in tests/test_regulator_hand.py, on the dc bench at tt, in a run of 2026-12-23 on the committed design. iq_1ma_ua (120.55 µA) agreed within 0.3 % with a sum of branch currents from two simulations (120.84 µA): the VIN current of cpldo_core in an operating-point simulation with VCP held at the bench's vcp_1ma_v, less the load, plus the VIN current of the pump half alone in a 4 µs transient from the same settled state, loaded by what the core draws from VCP, less the string current that returns into VOUT (15.44 + 105.86 - 0.46 µA, with 30.20 µA drawn from VCP). f_cco_10ma_mhz (7.7409 MHz) agreed within 0.02 % with 20 periods counted by ngspice's own meas between the first and the 21st rising edge after 8 µs. The test asserts 10 % and 1 %. The same file compares the step bench's q_ng_pc and noload_mv with a charge budget and with the dc bench's ripple (see "The load step", Charge budget).
+Two figures were compared with a second computation in tests/test_regulator_hand.py, on the dc bench at tt, in its pytest run of 2026-12-23 on the committed design and bench. iq_1ma_ua (120.34 µA) agreed within 0.5 % with a sum of branch currents from two simulations (120.91 µA): the VIN current of cpldo_core in an operating-point simulation with VCP held at the bench's vcp_1ma_v, less the load, plus the VIN current of the pump half alone in a 4 µs transient from the same settled state, loaded by what the core draws from VCP, less the string current that returns into VOUT (15.44 + 105.92 - 0.46 µA, with 30.24 µA drawn from VCP). f_cco_10ma_mhz (7.6990 MHz) agreed within 0.06 % with 20 periods counted by ngspice's own meas between the first and the 21st rising edge after the 10 mA window opens at 4.6 µs (7.7036 MHz). The test asserts 10 % and 1 %. The same file compares the step bench's q_ng_pc and noload_mv with a charge budget and with the dc bench's ripple (see "The load step", Charge budget).
 
 ## Crossings
 
-The specification binds its rows at tt, ss_cold and ff_hot. `make crossings` runs the regulator at crossings of the specification's ranges outside CI, with the corners of signoff/crossings.toml: slow and cold with 1.98 V in, fast and hot with 1.62 V in, sf and fs at both extremes, and the resistors and capacitors high and low against the transistors at both extremes. It runs dc_crossing at these and at the three corners, the stress bench at the ten crossings, and the dc bench at ff_hot on the 40 mismatch seeds. The figures below are from the three `signoff sim` commands of `make crossings`, each run on its own on 2026-12-23 on the committed design, on the schematic. The stress figures are from a second run of its stress command, after the bench took gmin stepping for its operating point.
+The specification binds its rows at tt, ss_cold and ff_hot. `make crossings` runs the regulator at crossings of the specification's ranges outside CI, with the corners of signoff/crossings.toml: slow and cold with 1.98 V in, fast and hot with 1.62 V in, sf and fs at both extremes, and the resistors and capacitors high and low against the transistors at both extremes. It runs dc_crossing at these and at the three corners, the stress bench at the ten crossings, and the dc bench at ff_hot on the 40 mismatch seeds. The figures below are from the three `signoff sim` commands of `make crossings`, each run on its own on 2026-12-23 on the committed design, on the schematic. The stress figures are from a second run of its stress command, after the bench took gmin stepping for its operating point. The mismatch draw at ff_hot and the stress runs were made with the dc and stress benches as they were before the cuts of Bench settings (14 µs at 1 ns, and two transients of 24 µs at 0.2 ns), and they were not repeated.
 
 | Crossing | Process | VIN | Temperature | Resistors, capacitors | vout_1ma | vout_10ma | iq_ua | f_cco_mhz | ripple_vout_mv | overshoot_mv | max_pair_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -141,6 +143,30 @@ CM and RM were derived again with the first stage's own poles in the AC run, wit
 | CR | 20 pF | 40 pF | VCP sags less in the load step, and the smaller C2 gives back the area |
 | MP in cpldo | 200 fingers | one instance with nf = 200 | half the analysis time, the same VGS and gate capacitance |
 | dc bench | VIN ramps in 10 µs | starts from a settled state at the corner's supply | the pump loop needs about 30 µs to settle from a VIN ramp |
+
+## Bench settings
+
+The dc, start and stress benches were cut to the shortest runs and the largest steps that keep their figures, after the bench-cost study of the plan. Each cut was compared with the committed bench it replaced at tt, ss_cold and ff_hot, and the dc bench on the 40 mismatch samples as well. The old figures are those of `.ci/run` on a clean clone of commit 61ec75d of 2026-12-23, the new ones those of `signoff sim signoff/cpldo.toml dc --schematic` (three corners and 40 samples) with the raw files of the same runs read again after the 1 mA window was moved to 0.5 µs (2026-12-23).
+
+| Bench | Before | After | Change of the figures |
+|---|---|---|---|
+| dc | 14 µs, 1 ns, step at 5 µs, windows 0.5 to 5 and 8 to 14 µs | 8.8 µs, 2 ns, step at 4 µs, windows 0.5 to 4 and 4.6 to 8.8 µs | vout_1ma -0.02 to +0.03 mV, vout_10ma +0.15 to +0.25 mV, iq_ua -0.54 to -0.09 µA over the 3 corners and 40 samples |
+| start | 30 µs, 1 ns, final window 28 to 30 µs | 16 µs, 2 ns, final window 14 to 16 µs | startup_us 0 at every corner in both, vout_peak_v within 0.35 mV, vout_final_v within 0.41 mV |
+| stress | 2 × 24 µs, 0.2 ns, steps at 16 and 20 µs | 2 × 20 µs, 0.5 ns, steps at 15 and 17.5 µs | see Stress step below |
+
+The dc bench of the cost study opened its 1 mA window at 0.2 µs. On the mismatch samples, which start from the state table of the typical corner, 6 of 40 then failed the settling test of VCP or VOUT, while all 43 runs passed it from 0.5 µs, so the window opens at 0.5 µs. The start bench at 16 µs and 2 ns took 38,700 to 42,500 Newton iterations against 120,900 to 139,300 for 30 µs and 1 ns (a design-time run of copies of the deck with the other stop and step, with the final window moved with them, not committed). Its final window still holds at least 10 CCO periods at ff_hot and passes the settling test at every corner.
+
+## Stress step
+
+The largest pair of the stress bench depends on the time step, and not in one direction, because the peaks fall on clock edges during the VIN ramp. `make stress-step` runs the stress bench at its sign-off step of 0.5 ns and at a half and a quarter of it at the three corners, and `python -m ocaps.stressstep` takes the step error of each corner as the largest change of max_pair_v at either finer step, in either direction. The table is from `make stress-step` of 2026-12-23 (build/stress_step/report.md).
+
+| Corner | Sign-off step (V) | Half step (V) | Quarter step (V) | Step error (mV) |
+|---|---:|---:|---:|---:|
+| ff_hot | 1.77398 | 1.77294 | 1.77719 | 3.21 |
+| ss_cold | 1.80781 | 1.78013 | 1.78182 | 27.68 |
+| tt | 1.78346 | 1.76860 | 1.79043 | 14.86 |
+
+Every peak lies on the drain-to-body pair of a gate driver of the oscillator (GBN, at ss_cold with 0.5 ns GAN) between 9.0 and 10.5 µs, during the VIN ramp and before the pre-regulator holds VDDP, and never on the load steps. Cutting the transients from 24 to 20 µs therefore keeps every peak. The largest step error, 27.7 mV at ss_cold, is not a numerical error that shrinks with the step. The three steps put the clock edges at different points of the ramp, so the peak samples a spread that the circuit has too. The bar of the overstress rows is tightened by it to 1.7723 V in the project's row overstress_corners, which holds every corner and so ff_hot as well. signoff's [limits] takes no bar of a specification row, so the row overstress keeps 1.8 V. With the tightened bar the schematic misses at every corner, and ss_cold passes 1.8 V itself (see Figures), pending as cpldo:spec:overstress_corners/schematic.
 
 ## Cost
 

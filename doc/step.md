@@ -100,7 +100,7 @@ The charge into NG was compared at tt with a charge budget in tests/test_regulat
 | sum | 1.025 pC |
 | q_ng_pc of the bench | 0.992 pC |
 
-The bench reads 3 % below the budget, and the test asserts agreement within a factor of 1.5. The same test file compares noload_mv (2.679 mV) with the mean less the trough of VOUT over the whole periods of the dc bench's window at 1 mA (2.701 mV, ripple 9.91 mV peak to peak), within a factor of 1.5, and asserts that it lies below that ripple.
+The bench reads 3 % below the budget, and the test asserts agreement within a factor of 1.5. The same test file compares noload_mv (2.679 mV) with the mean less the trough of VOUT over the whole periods of the dc bench's window at 1 mA (2.770 mV, ripple 10.10 mV peak to peak, in the pytest run of 2026-12-23 with the dc bench of 8.8 µs), within a factor of 1.5, and asserts that it lies below that ripple.
 
 ## Cost
 
