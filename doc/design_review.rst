@@ -3,7 +3,7 @@ Design review findings
 
 The regulator cpldo is an nfet_01v8_lvt source follower whose gate is fed from a closed-loop Dickson pump, after "A Wide Input Voltage Range, High PSR Low-Dropout Regulator with a Closed-Loop Charge Pump for Sensor Front-End Circuits", whose equations the rows cite by number. The findings are grouped below by the block they concern, each with its present status.
 
-The L, O, B, C and R rows are given in full in "Design review of the charge-pump regulator plan", the L rows in its section Limits, errors and mode changes, the O rows in Ordinary operation, the B rows in Budgets, the C rows in Checks of the fixes, and the R rows in Second review, Third round and Fourth round. The P rows come from a review of the pump half as first drawn, with VDDP at 1.55 V and trapezoidal integration, and the A rows from a review of the amplifier and the whole regulator schematic as first drawn, with the n-wells of both input pairs at VIN and VCP held ideally in the AC run. Their cases were worked in short ngspice decks that are not kept in the repository, so their figures are left out here. The start bench, the 40 mismatch samples, the stress bench at tt and at ss_cold with 1.62 V, and a start into a fixed 10 mA were not run for the amplifier's findings.
+The L, O, B, C and R rows are given in full in "Design review of the charge-pump regulator plan", the L rows in its section Limits, errors and mode changes, the O rows in Ordinary operation, the B rows in Budgets, the C rows in Checks of the fixes, and the R rows in Second review, Third round and Fourth round. The E rows come from a review of the own extraction of the pass array ("Pass device MP", Own extraction), whose cases were worked on copies of the project, with a strap narrowed, a via left out and the planted short, and are kept as tests where a test is named. The P rows come from a review of the pump half as first drawn, with VDDP at 1.55 V and trapezoidal integration, and the A rows from a review of the amplifier and the whole regulator schematic as first drawn, with the n-wells of both input pairs at VIN and VCP held ideally in the AC run. Their cases were worked in short ngspice decks that are not kept in the repository, so their figures are left out here. The start bench, the 40 mismatch samples, the stress bench at tt and at ss_cold with 1.62 V, and a start into a fixed 10 mA were not run for the amplifier's findings.
 
 A status is met, with the run that shows it, pending, with its key in signoff/pending, not built, or not reproduced where the case rests on a run that is not in the repository. Every schematic item that is met stays pending until the regulator's layout is built. The figures themselves are given in the cell documents, which the rows cite by title and section.
 
@@ -291,7 +291,43 @@ Pass device
      - blocking
      - The ratio is brought to at most 2 before the psr and loop benches land, by a pass array drawn for few fragments and, where needed, the project's own RC extraction with coarser thresholds, each compared with signoff's extraction on the pass bench.
      - The dc bench at tt with the extracted pass array inside the regulator, its ratio recorded in "Flow and its cost", and VGS of the pass bench on both extractions.
-     - Met at tt, `make ratio` of 2026-12-23: signoff's extraction of the committed drawing costs 7.32 times the schematic, and the project's own extraction, signoff's network reduced to four groups of fingers, 1.13 times. The own extraction is held to signoff's on the pass bench by `make compare` ("Pass device MP", Own extraction). The 8.9 times of "Design review of the charge-pump regulator plan" rests on a run that is not in the repository, so it is not reproduced.
+     - Met at tt, `make ratio` of 2026-12-23: signoff's extraction of the committed drawing costs 7.32 times the schematic, and the project's own extraction, signoff's network reduced to four groups of fingers, 0.98 and 0.99 times in two runs, and 1.13 times before finding E1 was mended. The own extraction is held to signoff's on the pass bench by `make compare` ("Pass device MP", Own extraction). The 8.9 times of "Design review of the charge-pump regulator plan" rests on a run that is not in the repository, so it is not reproduced.
+   * - E1
+     - The own extraction tied the bodies of MP to the VOUT port, while in signoff's extraction they sit 1.24 mV up the source network at 10 mA. The extra reverse bias put VGS at 10 mA 0.21 to 0.22 mV above signoff's and the strap drop at 1.07 to 1.08 of it.
+     - serious
+     - The bodies share one node at their mean drop, reached from VOUT through one resistor, and each group's sources hang below it.
+     - tests/test_reduce.py (bodies at the near source, bodies beyond the sources), and `make compare` at every corner.
+     - Met, `make signoff` of 2026-12-23 ("Pass device MP", Own extraction).
+   * - E2
+     - Fingers that share a terminal node drew one share of current at that node, not one for each finger, which gives 1.5 ohm in place of 2 and 1 ohm in a hand case of two fingers on one node and one on another.
+     - minor
+     - Each finger draws its share at its node, so a shared node draws the current of every finger on it.
+     - tests/test_reduce.py, the shared terminal case.
+     - Met in the pytest run of 2026-12-23. The committed drawing has no shared terminal node.
+   * - E3
+     - The diffusion areas were summed as the extraction wrote them, although half the fingers have their drain on VOUT, which put 295.8 µm² of drain on VIN against 290.0 µm².
+     - minor
+     - The areas and perimeters of a finger follow their nets.
+     - tests/test_reduce.py, the swapped drain and source case.
+     - Met in the pytest run of 2026-12-23.
+   * - E4
+     - `ocaps compare-reduced` passed on figures older than the reduced netlist after its resistors were changed by hand.
+     - minor
+     - The command refuses figures older than the reduced netlist or signoff's extraction.
+     - tests/test_compare.py, the case of figures older than the reduced netlist.
+     - Met in the pytest run of 2026-12-23.
+   * - E5
+     - signoff's pex accepts the reduced netlist with one finger missing (m = 49 in one group), within its size tolerance of 1 %, and the test counted only the groups.
+     - minor
+     - The test of the committed array asserts that the m of the groups add up to the fingers of signoff's extraction and of the design point.
+     - tests/test_reduce.py, test_reduced_array_matches_the_schematic.
+     - Met in the pytest run of 2026-12-23.
+   * - E6
+     - The test of the planted short applied its patch to the project copy that the test of the committed array shares, so a change of order would judge the committed array on a shorted layout.
+     - minor
+     - Each of the two tests builds its own copy.
+     - tests/test_reduce.py.
+     - Met in the pytest run of 2026-12-23.
 
 Benches and flow
 ----------------

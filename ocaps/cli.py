@@ -62,7 +62,10 @@ def compare_reduced(arguments):
     out = arguments.out
     try:
         out.unlink(missing_ok=True)
-        compare.check_fresh((arguments.schematic, arguments.full, arguments.reduced), arguments.design)
+        compare.check_fresh(
+            (arguments.full, arguments.reduced), arguments.design, (arguments.reduced_netlist, arguments.full_netlist)
+        )
+        compare.check_fresh((arguments.schematic,), arguments.design)
         corners = compare.read_corners(arguments.limits)
         results = compare.reduced(
             compare.read_values(arguments.full, arguments.row_1ma, "layout"),
@@ -118,6 +121,8 @@ def parser():
     command.add_argument("--row-1ma", default="pass_vgs_1ma")
     command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, metavar="PATH")
     command.add_argument("--limits", type=Path, default=DEFAULT_LIMITS, metavar="PATH")
+    command.add_argument("--reduced-netlist", type=Path, default=Path("build/reduced/cpldo_pass.spice"), metavar="PATH")
+    command.add_argument("--full-netlist", type=Path, default=Path("build/extracted/cpldo_pass.spice"), metavar="PATH")
     command.add_argument("--out", type=Path, default=DEFAULT_REDUCED_COMPARISON, metavar="PATH")
     command.set_defaults(run=compare_reduced)
 

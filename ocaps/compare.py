@@ -190,12 +190,15 @@ def _difference_mv(schematic, extracted, corner, load=None):
     return (Decimal(str(extracted[corner])) - Decimal(str(schematic[corner]))) * 1000
 
 
-def check_fresh(values, design):
-    """Refuse figures written before the design point last changed."""
+def check_fresh(values, design, netlists=()):
+    """Refuse figures written before the design point, or any of the netlists they come from, last changed."""
     design_time = _modified(design, "design point")
     for path in values:
         if _modified(path, "values file") < design_time:
             raise CompareError(f"{path}: older than {design}, so it holds figures of an earlier design point")
+        for netlist in netlists:
+            if _modified(path, "values file") < _modified(netlist, "netlist"):
+                raise CompareError(f"{path}: older than {netlist}, so it holds figures of an earlier netlist")
 
 
 def _modified(path, what):

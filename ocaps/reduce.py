@@ -110,15 +110,26 @@ def terminals(finger):
     return {"VIN": ends["VIN"], "NG": finger.gate, "VOUT": ends["VOUT"]}
 
 
-def drops(extraction, port, nodes):
-    """Drop from port to each of nodes, in volts, with 1/len(nodes) A drawn at each of them."""
+def diffusion(finger):
+    """Areas and perimeters of a finger with ad and pd on its VIN side."""
+    if net(finger.drain) == "VIN":
+        return finger.areas
+    areas = finger.areas
+    return {"ad": areas["as"], "as": areas["ad"], "pd": areas["ps"], "ps": areas["pd"]}
+
+
+def drops(extraction, port, nodes, probes=()):
+    """Drop from port to each of nodes and probes, in volts, with 1/len(nodes) A drawn at each entry of nodes.
+
+    A node that appears twice in nodes draws twice the current, as a diffusion stripe that two fingers share.
+    """
     resistors = []
     for a, b, ohms in extraction.resistors:
         if net(a) != net(b):
             raise ReduceError(f"a resistor of {ohms} ohm joins {net(a)} and {net(b)}")
         if net(a) == port:
             resistors.append((a, b, ohms))
-    names = sorted({port, *nodes, *(a for a, _, _ in resistors), *(b for _, b, _ in resistors)})
+    names = sorted({port, *nodes, *probes, *(a for a, _, _ in resistors), *(b for _, b, _ in resistors)})
     index = {name: i for i, name in enumerate(names)}
     rows, cols, vals = [], [], []
     for a, b, ohms in resistors:
@@ -129,12 +140,13 @@ def drops(extraction, port, nodes):
     size = len(names)
     matrix = coo_matrix((vals, (rows, cols)), shape=(size, size)).tocsr()
     _, labels = connected_components(matrix, directed=False)
-    apart = sorted(node for node in nodes if labels[index[node]] != labels[index[port]])
+    apart = sorted(node for node in {*nodes, *probes} if labels[index[node]] != labels[index[port]])
     if apart:
         raise ReduceError(f"{len(apart)} terminals on {port} reach no port through the resistors, first {apart[0]}")
     keep = [i for i in range(size) if labels[i] == labels[index[port]] and i != index[port]]
+    wanted = {*nodes, *probes}
     if not keep:
-        return {node: 0.0 for node in nodes}
+        return {node: 0.0 for node in wanted}
     sub = matrix[keep][:, keep].tocsc()
     current = np.zeros(len(keep))
     position = {i: k for k, i in enumerate(keep)}
@@ -144,7 +156,7 @@ def drops(extraction, port, nodes):
     volts = np.atleast_1d(spsolve(sub, current))
     if not np.all(np.isfinite(volts)):
         raise ReduceError(f"the network of {port} cannot be solved")
-    return {node: 0.0 if node == port else float(volts[position[index[node]]]) for node in nodes}
+    return {node: 0.0 if node == port else float(volts[position[index[node]]]) for node in wanted}
 
 
 def reduce(extraction, groups=GROUPS):
@@ -153,15 +165,18 @@ def reduce(extraction, groups=GROUPS):
     if not 1 <= groups <= len(fingers):
         raise ReduceError(f"{groups} groups of {len(fingers)} fingers")
     ends = [terminals(finger) for finger in fingers]
+    bodies = sorted({finger.body for finger in fingers})
     drop = {}
     for port in ("VIN", "NG", "VOUT"):
-        # fingers may share a terminal node, as two fingers share a diffusion stripe
         nodes = [end[port] for end in ends]
-        found = drops(extraction, port, sorted(set(nodes)))
+        found = drops(extraction, port, nodes, bodies if port == "VOUT" else ())
         drop[port] = [found[node] for node in nodes]
+    # the bodies draw no current but sit on the source network, so they share one node at their mean drop, which
+    # the sources' current reaches VOUT through
+    body = sum(found[finger.body] for finger in fingers) / len(fingers)
     count = len(fingers)
     order = sorted(range(count), key=lambda k: (drop["VOUT"][k], fingers[k].name))
-    lines = [".subckt cpldo_pass " + " ".join(PORTS)]
+    lines = [".subckt cpldo_pass " + " ".join(PORTS), f"RB VOUT VOUT__b {max(body, 1e-6 / count):.6g}"]
     means = []
     for g, members in enumerate(np.array_split(np.array(order), groups), start=1):
         members = list(members)
@@ -173,15 +188,17 @@ def reduce(extraction, groups=GROUPS):
         if len(widths) != 1:
             raise ReduceError(f"group {g} holds fingers of widths {sorted(widths)}")
         # the kit's convention for n parallel fingers: m multiplies the device, mult scales its mismatch
-        areas = " ".join(f"{key}={sum(fingers[k].areas[key] for k in members) / n:.6g}" for key in AREAS)
+        areas = " ".join(f"{key}={sum(diffusion(fingers[k])[key] for k in members) / n:.6g}" for key in AREAS)
         lines.append(
-            f"XG{g} VIN__g{g} NG__g{g} VOUT__g{g} VOUT {DEVICE} {areas} "
+            f"XG{g} VIN__g{g} NG__g{g} VOUT__g{g} VOUT__b {DEVICE} {areas} "
             f"w={widths.pop():.6g} l={lengths.pop():.6g} mult={n} m={n}"
         )
         for port, label in (("VIN", "D"), ("NG", "G"), ("VOUT", "S")):
             mean = sum(drop[port][k] for k in members) / n
-            ohms = max(mean * count / n, 1e-6)
-            lines.append(f"R{label}{g} {port} {port}__g{g} {ohms:.6g}")
+            start, left = (f"{port}__b", mean - body) if port == "VOUT" else (port, mean)
+            if left < 0:
+                raise ReduceError(f"group {g}: the mean drop of its sources lies below that of the bodies")
+            lines.append(f"R{label}{g} {start} {port}__g{g} {max(left * count / n, 1e-6):.6g}")
         means.append(sum(drop["VOUT"][k] for k in members) / n)
     lumped = {}
     for a, b, farads in extraction.capacitors:

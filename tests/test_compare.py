@@ -486,9 +486,14 @@ def test_compare_reduced_command(tmp_path):
     full_csv = values_csv(tmp_path / "full.csv", full_10ma, "layout", values_1ma=full_1ma)
     reduced_csv = values_csv(tmp_path / "reduced.csv", reduced_10ma, "layout", values_1ma=reduced_1ma)
     out = tmp_path / "reduced.md"
+    netlists = {name: tmp_path / f"{name}.spice" for name in ("reduced", "full")}
+    for path in netlists.values():
+        path.write_text("* netlist\n")
+        os.utime(path, (2, 2))
     arguments = [
         "compare-reduced", "--schematic", str(schematic_csv), "--full", str(full_csv), "--reduced", str(reduced_csv),
         "--design", str(design), "--limits", str(limits), "--out", str(out),
+        "--reduced-netlist", str(netlists["reduced"]), "--full-netlist", str(netlists["full"]),
     ]
     assert cli.main(arguments) == 0
     assert out.read_text().splitlines()[-1].endswith(": PASS")
@@ -497,3 +502,36 @@ def test_compare_reduced_command(tmp_path):
     (tmp_path / "full.csv").write_text("row,where\n")
     assert cli.main(arguments) == 1
     assert not out.exists()
+
+
+def test_compare_reduced_refuses_figures_older_than_the_reduced_netlist(tmp_path, capsys):
+    full_1ma, reduced_1ma, full_10ma, reduced_10ma, schematic = reduced_case()
+    design = tmp_path / "cpldo.toml"
+    design.write_text("")
+    os.utime(design, (1, 1))
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    files = {
+        "schematic": values_csv(tmp_path / "schematic.csv", schematic, "schematic"),
+        "full": values_csv(tmp_path / "full.csv", full_10ma, "layout", values_1ma=full_1ma),
+        "reduced": values_csv(tmp_path / "reduced.csv", reduced_10ma, "layout", values_1ma=reduced_1ma),
+    }
+    for path in files.values():
+        os.utime(path, (10, 10))
+    netlists = {name: tmp_path / f"{name}.spice" for name in ("reduced", "full")}
+    for path in netlists.values():
+        path.write_text("* netlist\n")
+        os.utime(path, (5, 5))
+    arguments = [
+        "compare-reduced", "--schematic", str(files["schematic"]), "--full", str(files["full"]),
+        "--reduced", str(files["reduced"]), "--design", str(design), "--limits", str(limits),
+        "--out", str(tmp_path / "reduced.md"),
+        "--reduced-netlist", str(netlists["reduced"]), "--full-netlist", str(netlists["full"]),
+    ]
+    assert cli.main(arguments) == 0
+    os.utime(netlists["reduced"], (20, 20))
+    assert cli.main(arguments) == 1
+    assert "older than" in capsys.readouterr().err
+    os.utime(netlists["reduced"], (5, 5))
+    netlists["full"].unlink()
+    assert cli.main(arguments) == 1

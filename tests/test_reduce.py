@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT
-from ocaps import reduce
+from conftest import DESIGN, ROOT
+from ocaps import design, reduce
 
 DEV = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -43,7 +43,7 @@ def test_each_finger_alone_keeps_its_drop():
     assert means == pytest.approx([1.0, 1.5])
     resistors = values(lines, "R")
     # a finger alone carries 0.5 A, so its resistor is its drop over 0.5 A
-    assert resistors["RS1"].split()[1:3] == ["VOUT", "VOUT__g1"] and float(resistors["RS1"].split()[3]) == pytest.approx(2.0)
+    assert resistors["RS1"].split()[1:3] == ["VOUT__b", "VOUT__g1"] and float(resistors["RS1"].split()[3]) == pytest.approx(2.0)
     assert float(resistors["RS2"].split()[3]) == pytest.approx(3.0)
     assert float(resistors["RD1"].split()[3]) == pytest.approx(0.5)
     assert float(resistors["RG1"].split()[3]) == pytest.approx(1e-6)
@@ -53,10 +53,55 @@ def test_one_group_gives_the_mean_drop():
     lines, means = reduce.reduce(reduce.parse(LADDER), groups=1)
     assert means == pytest.approx([1.25])
     device = values(lines, "XG")["XG1"].split()
-    assert device[1:5] == ["VIN__g1", "NG__g1", "VOUT__g1", "VOUT"]
+    assert device[1:5] == ["VIN__g1", "NG__g1", "VOUT__g1", "VOUT__b"]
     assert "m=2" in device and "mult=2" in device and "w=10" in device and "ad=1.45" in device
     assert float(values(lines, "R")["RS1"].split()[3]) == pytest.approx(1.25)
     assert float(values(lines, "R")["RD1"].split()[3]) == pytest.approx(0.25)
+
+
+def test_shared_terminal_draws_the_current_of_each_finger_on_it():
+    shared = netlist(
+        finger("X0", "VIN", "NG", "VOUT__a"),
+        finger("X1", "VIN", "NG", "VOUT__a"),
+        finger("X2", "VIN", "NG", "VOUT__b"),
+        "R0 VOUT VOUT__a 1",
+        "R1 VOUT VOUT__b 1",
+    )
+    # a third of an ampere a finger: two on one node drop 2/3 V through 1 ohm, the third 1/3 V
+    lines, _ = reduce.reduce(reduce.parse(shared), groups=3)
+    resistors = values(lines, "RS")
+    assert sorted(float(line.split()[3]) for line in resistors.values()) == pytest.approx([1.0, 2.0, 2.0])
+    lines, means = reduce.reduce(reduce.parse(shared), groups=1)
+    assert means == pytest.approx([5 / 9])
+    assert float(values(lines, "RS")["RS1"].split()[3]) == pytest.approx(5 / 9)
+
+
+def test_bodies_sit_at_their_mean_drop_and_the_sources_hang_below_them():
+    tied = LADDER.replace("NG VOUT__a VOUT ", "NG VOUT__a VOUT__a ").replace("NG VIN__d1 VOUT ", "NG VIN__d1 VOUT__a ")
+    assert tied.count("VOUT__a sky130") == 2
+    lines, _ = reduce.reduce(reduce.parse(tied), groups=2)
+    resistors = values(lines, "R")
+    # the bodies sit at the near source, 1 V at 1 A, so the near group's source joins them and the far one 0.5 V below
+    assert resistors["RB"].split()[1:3] == ["VOUT", "VOUT__b"] and float(resistors["RB"].split()[3]) == pytest.approx(1.0)
+    assert float(resistors["RS1"].split()[3]) == pytest.approx(1e-6)
+    assert float(resistors["RS2"].split()[3]) == pytest.approx(1.0)
+
+
+def test_bodies_beyond_the_sources_fail():
+    far = LADDER.replace("NG VOUT__a VOUT ", "NG VOUT__a VOUT__b ").replace("NG VIN__d1 VOUT ", "NG VIN__d1 VOUT__b ")
+    with pytest.raises(reduce.ReduceError, match="group 1: the mean drop of its sources lies below that of the bodies"):
+        reduce.reduce(reduce.parse(far), groups=2)
+
+
+def test_diffusion_follows_the_net_when_drain_and_source_are_swapped():
+    swapped = netlist(
+        finger("X0", "VIN", "NG", "VOUT", area=1.0, perimeter=5.0).replace("as=1.0 ps=5.0", "as=3.0 ps=7.0"),
+        finger("X1", "VOUT", "NG", "VIN", area=1.0, perimeter=5.0).replace("as=1.0 ps=5.0", "as=3.0 ps=7.0"),
+    )
+    lines, _ = reduce.reduce(reduce.parse(swapped), groups=1)
+    device = values(lines, "XG")["XG1"].split()
+    # X0 has 1.0 on VIN, X1 has 3.0 on VIN because its drain is written on VOUT
+    assert "ad=2" in device and "as=2" in device and "pd=6" in device and "ps=6" in device
 
 
 def test_capacitors_keep_their_sum_between_ports():
@@ -140,9 +185,9 @@ def build(project):
     return run
 
 
-@pytest.fixture(scope="module")
-def project(tmp_path_factory):
-    return copy_project(tmp_path_factory.mktemp("reduce"))
+@pytest.fixture
+def project(tmp_path):
+    return copy_project(tmp_path / "project")
 
 
 def test_reduced_array_matches_the_schematic(project):
@@ -152,7 +197,11 @@ def test_reduced_array_matches_the_schematic(project):
     reduced = run(sys.executable, "-m", "ocaps.reduce", "build/extracted/cpldo_pass.spice", "--out", "build/reduced/cpldo_pass.spice")
     assert reduced.returncode == 0, reduced.stderr
     text = (project / "build/reduced/cpldo_pass.spice").read_text()
-    assert sum(line.startswith("XG") for line in text.splitlines()) == reduce.GROUPS
+    devices = [line for line in text.splitlines() if line.startswith("XG")]
+    assert len(devices) == reduce.GROUPS
+    fingers = sum(line.startswith("X") for line in (project / "build/extracted/cpldo_pass.spice").read_text().splitlines())
+    assert fingers == design.load(DESIGN).mp.fingers
+    assert sum(int(line.split(" m=")[1].split()[0]) for line in devices) == fingers
     check = run("signoff", "run", "signoff/cpldo.toml", "--only", "lvs,pex", "-v")
     assert check.returncode == 0, check.stdout
     assert "PASS  pex" in check.stdout and "PASS  lvs" in check.stdout

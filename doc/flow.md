@@ -24,7 +24,7 @@ The Python packages are installed with the versions in constraints.txt, which `m
 
 Every simulation uses ngspice's KLU solver, set for all of them by `options = "klu"` in the [spice] table of signoff/cpldo.toml. A run of the pass bench with KLU on 2026-12-22 (`signoff run` and `signoff sim --schematic`) gave the same VGS at 1 mA and 10 mA and the same gate capacitance as the run without it, to the last printed digit (1 µV), at every corner on both netlists.
 
-The cost of a time step was measured with `make cost` on 2026-12-22 at tt. benches/pass_tran.sp steps the gate of the extracted pass array (200 MOSFETs, 4,245 resistors) by 130 mV at 12 MHz for 2 µs with a 1 ns step, 2,293 time points. It is a design-time bench, and no row reads it, so `signoff run` skips it. It ran on signoff's own extraction then, and `make cost` now runs it on the own extraction that signoff/cpldo.toml names, which holds 4 devices and 12 resistors.
+The cost of a time step was measured with `make cost` on 2026-12-22 at tt. benches/pass_tran.sp steps the gate of the extracted pass array (200 MOSFETs, 4,245 resistors) by 130 mV at 12 MHz for 2 µs with a 1 ns step, 2,293 time points. It is a design-time bench, and no row reads it, so `signoff run` skips it. It ran on signoff's own extraction then, and `make cost` now runs it on the own extraction that signoff/cpldo.toml names, which holds 4 devices and 13 resistors.
 
 | Solver | Transient analysis time | Per time step |
 |---|---:|---:|
@@ -77,7 +77,7 @@ The stress bench at 0.2 ns and 24 µs took 307 to 327 s of analysis time a run, 
 
 ## Ledger
 
-The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: psr_lf, psr_hf and loop at the CPU a run that "OCAPS architecture", Budgets, allows them, and line, noise and the neighbour blocks at guesses. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the ratio that `make ratio` of 2026-12-23 measured for the own extraction of the pass array ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
+The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: psr_lf, psr_hf and loop at the CPU a run that "OCAPS architecture", Budgets, allows them, and line, noise and the neighbour blocks at guesses. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the largest ratio that `make ratio` measured for the own extraction of the pass array in its runs of 2026-12-23 ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
 
 | Bench or fault | Runs | Simulated time, largest step | CPU a run, schematic (s) | Schematic, all runs (s) | Extracted, all runs (s) |
 |---|---:|---|---:|---:|---:|

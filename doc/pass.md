@@ -22,21 +22,21 @@ The generator draws fingers of 0.3 µm and longer, and 2.22 µm and wider. Below
 
 The cell measures 52.7 µm by 56.6 µm, 2,983 µm² (the area figure of the signoff run below, `make signoff` of 2026-12-23). In the same run drc, lvs and pex of the cell pass, and lvs matches 200 devices and 4 ports.
 
-The straps are sized for 10 mA. A source strap carries 2.5 mA on 4.35 µm of metal 2 along a row of 29.79 µm, and the VOUT bus carries 5 mA each way from its label at mid-height. With 0.125 Ω per square, the mean drop from the VOUT label to the sources is 0.71 mV along the straps and 0.83 mV along the bus, 1.54 mV in all (`Pass.strap_drop_mv`, printed by layout/pass.py in `make signoff` of 2026-12-23). The drain side drops as much, which moves VGS only through the output conductance. In signoff's own extraction VGS at 10 mA lies 2.87 to 2.89 mV above the schematic's (`signoff sim signoff/passrc.toml pass` in `make compare` of the same run), so contacts, local interconnect and via 1 add about 1.3 mV to the hand figure of the straps. The own extraction reads 3.08 to 3.12 mV.
+The straps are sized for 10 mA. A source strap carries 2.5 mA on 4.35 µm of metal 2 along a row of 29.79 µm, and the VOUT bus carries 5 mA each way from its label at mid-height. With 0.125 Ω per square, the mean drop from the VOUT label to the sources is 0.71 mV along the straps and 0.83 mV along the bus, 1.54 mV in all (`Pass.strap_drop_mv`, printed by layout/pass.py in `make signoff` of 2026-12-23). The drain side drops as much, which moves VGS only through the output conductance. In signoff's own extraction VGS at 10 mA lies 2.87 to 2.89 mV above the schematic's (`signoff sim signoff/passrc.toml pass` in `make compare` of the same run), so contacts, local interconnect and via 1 add about 1.3 mV to the hand figure of the straps. The own extraction reads the same to 1 µV (see Own extraction).
 
 ## Own extraction
 
-signoff signs the cell off on the project's own extraction, which signoff/cpldo.toml names with `extracted = "build/reduced/cpldo_pass.spice"`. `make build` writes it: `signoff extract signoff/passrc.toml cpldo_pass` gives signoff's own RC extraction (build/extracted/cpldo_pass.spice, 200 fingers, 4,430 resistors and 20 capacitors), and `python -m ocaps.reduce` reduces it. With every finger drawing the same current, one solve of each net's resistor network gives the drop from the port to every finger's drain, gate and source. The fingers are sorted by their source drop and split into four groups of 50. Each group becomes one kit device of the finger's W and L with `m` = 50 and `mult` = 50 (the kit's convention for parallel fingers, whose mismatch term scales with `mult`), and each of its terminals reaches its port through one resistor that gives the group the mean drop of its fingers. The bodies, which carry no current, go to VOUT itself, and every capacitor keeps its value between the ports of its two nets. The result holds 4 devices, 12 resistors and 5 capacitors. signoff's pex accepts it: it matches the schematic's 200 devices and 4 ports and holds 1,212 fF of wiring (`make signoff` of 2026-12-23).
+signoff signs the cell off on the project's own extraction, which signoff/cpldo.toml names with `extracted = "build/reduced/cpldo_pass.spice"`. `make build` writes it: `signoff extract signoff/passrc.toml cpldo_pass` gives signoff's own RC extraction (build/extracted/cpldo_pass.spice, 200 fingers, 4,430 resistors and 20 capacitors), and `python -m ocaps.reduce` reduces it. With every finger drawing the same current, one solve of each net's resistor network gives the drop from the port to every finger's drain, gate, source and body. A terminal node that two fingers share draws the current of both. The fingers are sorted by their source drop and split into four groups of 50. Each group becomes one kit device of the finger's W and L with `m` = 50 and `mult` = 50 (the kit's convention for parallel fingers, whose mismatch term scales with `mult`), and each of its terminals reaches its port through one resistor that gives the group the mean drop of its fingers. The bodies carry no current, but they sit on the network that carries the sources' current, 1.24 mV from VOUT at 10 mA in the committed drawing. They therefore share one node at their mean drop, reached from VOUT through one resistor, and the sources of each group hang below that node. The drain and source areas of a finger follow their nets, whichever way round the extraction wrote them, and every capacitor keeps its value between the ports of its two nets. The result holds 4 devices, 13 resistors and 5 capacitors. signoff's pex accepts it: it matches the schematic's 200 devices and 4 ports and holds 1,212 fF of wiring (`make signoff` of 2026-12-23).
 
-The reduction keeps the drop of each group at equal finger currents. It leaves out how the current shifts towards the fingers with the smaller drop, and it lumps the gate and body networks, so it holds the DC figures of the pass bench and not the distributed gate resistance at high frequency (12 to 14 ohm a group, as a lumped resistor).
+The reduction keeps the drop of each group at equal finger currents. It leaves out how the current shifts towards the fingers with the smaller drop, and it lumps the gate network and the bodies, so it holds the DC figures of the pass bench and not the distributed gate resistance at high frequency (12 to 14 ohm a group, as a lumped resistor).
 
 `make compare` holds the own extraction to signoff's: `signoff sim signoff/passrc.toml pass` runs the pass bench on signoff's extraction, and `ocaps compare-reduced` fails when VGS at 1 mA or 10 mA differs by more than 0.5 mV at any corner, or when the strap drop (extracted less schematic VGS at 10 mA) of the own extraction lies outside 0.9 to 1.1 of signoff's. The table is from `make signoff` of 2026-12-23, whose `make compare` writes it to build/pass/reduced.md.
 
 | Corner | Reduced less signoff's at 1 mA (mV) | At 10 mA (mV) | Strap drop, reduced over signoff's |
 |---|---:|---:|---:|
-| tt | +0.023 | +0.217 | 1.075 |
-| ss_cold | +0.022 | +0.222 | 1.077 |
-| ff_hot | +0.022 | +0.207 | 1.072 |
+| tt | +0.000 | +0.000 | 1.000 |
+| ss_cold | +0.000 | +0.000 | 1.000 |
+| ff_hot | +0.000 | +0.000 | 1.000 |
 
 Own extraction against signoff's, VGS within 0.5 mV and strap drop within 0.9 to 1.1 of it: PASS
 
@@ -49,9 +49,9 @@ The cost of the extracted array inside the regulator is measured by `make ratio`
 | 1. signoff's extraction of the committed drawing, 200 fingers of 10 µm | 200 | 4,430 | 7.32 (0.45 ms a Newton iteration on the schematic, 3.57 ms extracted) | itself |
 | 2. signoff's extraction of 80 fingers of 25 µm, on a copy of the design point | 80 | 2,377 | 2.49 | not comparable, a different design point; its extracted less schematic VGS at 10 mA was 2.69, 2.71 and 2.68 mV at tt, ss_cold and ff_hot |
 | 3. Magic's own RC extraction with coarser thresholds | 200 | 11,002 to 33,031 before any reduction | not run | not run |
-| 4. the own extraction above, signoff's network reduced to four groups | 4 | 12 | 1.13 | within 0.03 mV at 1 mA and 0.23 mV at 10 mA |
+| 4. the own extraction above, signoff's network reduced to four groups | 4 | 13 | 0.98 and 0.99 in two runs | equal to 1 µV at 1 mA and 10 mA at every corner |
 
-Attempt 2 ran `make ratio` and the pass bench in a copy of the project whose design point had 80 fingers of 25 µm (100 fingers of 20 µm gave 2,765 resistors and 100 devices and was not simulated). Fingers wider than about 28 µm would put the middle of a finger more than 15 µm from the p-tap strips between the rows, which the kit's latch-up rule forbids, so wider fingers alone cannot reach a ratio of 2. Attempt 3 ran Magic with signoff's script and `extresist tolerance` of 1, 10 and 100 (33,031 resistors each) or `extresist threshold` of 1, 5 and 20 ohm (14,488, 13,842 and 11,002), before any reduction, against 34,751 with signoff's settings; none came near the 4,430 that signoff simulates after its own reduction, so none was simulated. The decks of attempts 2 and 3 are not committed. Attempt 4 is the committed lever: `make ratio` of 2026-12-23 gave 29,800 Newton iterations in 15.17 s of CPU on the schematic and 29,292 in 16.89 s with the own extraction, 0.509 and 0.577 ms an iteration. The 200 fingers of signoff's extraction are where most of the rest goes: the same reduction with one group for each finger (200 devices and 600 resistors) held VGS within 0.23 mV too, so the grouping costs no accuracy.
+Attempt 2 ran `make ratio` and the pass bench in a copy of the project whose design point had 80 fingers of 25 µm (100 fingers of 20 µm gave 2,765 resistors and 100 devices and was not simulated). Fingers wider than about 28 µm would put the middle of a finger more than 15 µm from the p-tap strips between the rows, which the kit's latch-up rule forbids, so wider fingers alone cannot reach a ratio of 2. Attempt 3 ran Magic with signoff's script and `extresist tolerance` of 1, 10 and 100 (33,031 resistors each) or `extresist threshold` of 1, 5 and 20 ohm (14,488, 13,842 and 11,002), before any reduction, against 34,751 with signoff's settings; none came near the 4,430 that signoff simulates after its own reduction, so none was simulated. The decks of attempts 2 and 3 are not committed. Attempt 4 is the committed lever. `make ratio` of 2026-12-23 gave 29,800 Newton iterations in 14.62 s of CPU on the schematic and 28,912 in 13.82 s with the own extraction, 0.490 and 0.478 ms an iteration, a ratio of 0.98, and a second run 0.99. An earlier run of the same day, with the bodies of the groups tied to VOUT itself, gave 1.13 (0.509 and 0.577 ms), and the ledger of "Flow and its cost" is priced at that larger figure. The spread between such runs, about 10 %, is that of a shared machine. That earlier form put VGS at 10 mA 0.21 to 0.22 mV above signoff's extraction and the strap drop at 1.07 to 1.08 of it, because the bodies sit 1.24 mV up the source network at 10 mA and not at VOUT. With the bodies on their own node the two extractions agree to 1 µV, so the grouping of the fingers costs no accuracy in the pass bench.
 
 The pass cell's schematic draws MP as 200 fingers of one device each, while the regulator's netlist writes MP as one instance with nf = 200. With the continuous models the two forms differ: the reduction written as one device with nf = 200 read VGS at 1 mA 0.72 mV below the four groups with m at ss_cold and 0.69 mV above them at ff_hot (the pass bench through a copy of signoff/cpldo.toml that named the reduction, with nf in place of m, on 2026-12-23, not committed). That is why the groups use m and mult rather than nf. Whether the regulator's netlist should write MP the same way is not settled yet.
 
@@ -69,17 +69,17 @@ The extracted figures of the signoff run are those of the own extraction (see Ow
 
 | Corner | Schematic (V) | Extracted (V) | Difference (mV) |
 |---|---:|---:|---:|
-| tt | 0.624644 | 0.627740 | +3.096 |
-| ss_cold | 0.687842 | 0.690958 | +3.116 |
-| ff_hot | 0.555230 | 0.558305 | +3.075 |
+| tt | 0.624644 | 0.627523 | +2.879 |
+| ss_cold | 0.687842 | 0.690736 | +2.894 |
+| ff_hot | 0.555230 | 0.558098 | +2.868 |
 
-Worst corner ss_cold at +3.116 mV, limit 10 mV: PASS
+Worst corner ss_cold at +2.894 mV, limit 10 mV: PASS
 
 | Corner | Extracted less schematic at 1 mA (mV) | At 10 mA (mV) | Ratio | Hand drop over the 10 mA figure |
 |---|---:|---:|---:|---:|
-| tt | +0.311 | +3.096 | 0.100 | 0.498 |
-| ss_cold | +0.316 | +3.116 | 0.101 | 0.495 |
-| ff_hot | +0.312 | +3.075 | 0.101 | 0.501 |
+| tt | +0.288 | +2.879 | 0.100 | 0.536 |
+| ss_cold | +0.294 | +2.894 | 0.102 | 0.533 |
+| ff_hot | +0.290 | +2.868 | 0.101 | 0.538 |
 
 Source drop, ratio within 0.08 to 0.12, hand figure 1.542 mV within 0.4 to 1.0 of the 10 mA figure: PASS
 
@@ -87,8 +87,8 @@ The same runs gave these figures.
 
 | Corner | VGS at 1 mA, schematic (V) | VGS at 1 mA, extracted (V) | Gate capacitance, schematic (pF) | Gate capacitance, extracted (pF) |
 |---|---:|---:|---:|---:|
-| tt | 0.5066 | 0.5069 | 3.91 | 4.02 |
-| ss_cold | 0.5858 | 0.5861 | 3.97 | 4.06 |
+| tt | 0.5066 | 0.5069 | 3.91 | 4.01 |
+| ss_cold | 0.5858 | 0.5861 | 3.97 | 4.05 |
 | ff_hot | 0.4098 | 0.4101 | 3.87 | 3.99 |
 
 The table of VGS in "OCAPS architecture", First-cut sizing, was made at L 0.5 µm, and the schematic at L 0.5 µm agreed with it within 2.5 mV (`make signoff` of 2026-12-22). At L 0.3 µm the VGS of the schematic at 1 mA and 10 mA differ from it by +6.6 and -6.4 mV at tt, +14.8 and +2.8 mV at ss_cold and -3.2 and -14.8 mV at ff_hot.
