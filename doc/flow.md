@@ -75,6 +75,8 @@ The stress bench at 0.2 ns and 24 µs took 307 to 327 s of analysis time a run, 
 
 `make signoff` of 2026-12-23 with the cut benches and the own extraction of the pass array took 441 s of wall time and 1,950 s of CPU on six cores of the 8-core machine (GNU time, `taskset -c 2-7`).
 
+With the benches cut, the own extraction of the pass array and `make pump` out of CI, `bash .ci/run` on a clean clone of commit 09bbd18, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 1,011 s of wall time (16 min 51 s) and 1,717 s of CPU on 2026-12-23, within the 25 minutes asked of it and the 60 minutes of the CI budget. The tests took 196 s, the spec step of `signoff run` 614 s and the faults 132 s, while the machine's other six cores ran design-time simulations.
+
 ## Ledger
 
 The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: psr_lf, psr_hf and loop at the CPU a run that "OCAPS architecture", Budgets, allows them, and line, noise and the neighbour blocks at guesses. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the largest ratio that `make ratio` measured for the own extraction of the pass array in its runs of 2026-12-23 ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
