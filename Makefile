@@ -11,7 +11,7 @@ PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held stress-step ratio test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held stress-step ratio psr-ac test clean
 
 all: signoff
 
@@ -111,16 +111,25 @@ stress-step: netlist | venv
 	signoff sim signoff/stress_step.toml stress stress_half stress_quarter --schematic --out $(STRESS_STEP)/sim
 	$(PY) -m ocaps.stressstep $(STRESS_STEP)/sim --out $(STRESS_STEP)/report.md
 
+# design-time checks of the psr benches: an AC analysis with VCP held at every corner against psr_hf_held, and psr_lf
+# at tt less a run with no tone
+psr-ac: netlist | venv
+	signoff sim signoff/cpldo.toml psr_lf psr_hf psr_hf_held --schematic --out build/psr/sim
+	$(PY) -m ocaps.psrac build/netlist/cpldo_core.spice build/psr/sim --out build/regulator/psr_ac
+	$(PY) -m ocaps.psrref build/psr/sim/spec/psr_lf/tt --out build/psr/quiet
+
 # design-time CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array
 ARRAY ?= $(REDUCED)
 ratio: build | venv
 	signoff sim signoff/cpldo.toml dc --corner tt --schematic --samples 0 -j 1 --out build/ratio/sim
 	$(PY) -m ocaps.ratio build/ratio/sim/spec/dc/tt $(ARRAY) --out build/ratio
 
-# the settled state that the dc and step benches start from, regenerated after every change of the regulator's netlist
+# the settled states at 1 mA and 10 mA that the dc, step and psr benches start from, regenerated after every change of the
+# regulator's netlist
 state: netlist | venv
-	signoff sim signoff/cpldo.toml settle --schematic --out build/state/sim
+	signoff sim signoff/cpldo.toml settle settle_10ma --schematic --out build/state/sim
 	$(PY) -m ocaps.state build/state/sim --out benches/state/cpldo.ic
+	$(PY) -m ocaps.state build/state/sim --bench settle_10ma --load "10 mA" --out benches/state/cpldo_10ma.ic
 
 test: venv
 	$(PY) -m pytest -q

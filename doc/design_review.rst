@@ -217,7 +217,7 @@ Amplifier and second stage
      - serious
      - None for psr_1m. C2 stays at NG for the load step, c2_removed is written as the specification states it and is expected to stay a listed miss, and c2_removed_undershoot plants the same patch and fails spec:undershoot.
      - An AC run with VCP held and the psr benches, each with and without C2, and the entries c2_removed and c2_removed_undershoot.
-     - c2_removed_undershoot is met, caught at ff_hot in `signoff run signoff/cpldo.toml` of 2026-12-23 ("The load step", Faults). The psr benches and c2_removed are not built, pending as cpldo:spec:psr_1m and unbuilt:fault:c2_removed.
+     - As expected. c2_removed_undershoot is met, caught at ff_hot in `signoff run signoff/cpldo.toml` of 2026-12-23 ("The load step", Faults). c2_removed is entered and not caught: a copy with the patch read psr_1m within 1.2 dB of the design at every corner, pending as cpldo:faults:c2_removed ("The regulator", Supply rejection). The AC run with VCP held agrees with psr_hf_held within 1.3 dB and 3° (`make psr-ac` of 2026-12-23). The AC run without C2 was not made.
    * - R2.2
      - At ss_cold with a 10 mA load, X sits near 0 V until VOUT reaches 1.2 V while NG rises near 1.9 V, which put more than 1.8 V across CM. The start bench ran at 1 mA only.
      - serious
@@ -419,7 +419,7 @@ Benches and flow
      - serious
      - The layout labels in the top cell every net that a state table or deck names, `make state` writes nets only, and every post script fails when the log shows an ignored .ic line.
      - A test that the extracted netlist of a planted copy holds every node of the state tables, and a test of a post script on a log with an ignored .ic line.
-     - Not built. The build of the fault c2_removed_undershoot deletes the lines of the midpoint of C2 from the state table so that its run starts (its [[fault]] entry in signoff/cpldo.toml), and no post script yet fails on an ignored .ic line.
+     - In part. Every post script of ocaps.regbench and ocaps.pumpbench fails on a log with an ignored .ic line (tests/test_runlog.py, with a log that ngspice wrote for a missing node), and `make state` writes the nets of the regulator only, for both tables. The builds of the faults c2_removed and c2_removed_undershoot delete the lines of the midpoint of C2 from the state tables so that their runs start (their [[fault]] entries in signoff/cpldo.toml). The regulator's layout is not built, so its labels and the test of a planted copy's extracted netlist are not built either.
    * - R4.5
      - pump_loop at tt read its largest pair at 1, 0.2 and 0.1 ns without converging in one direction ("Pump half of the regulator", Figures), so 0.2 ns is no converged reference, and an error of that size could hide a pair above 1.8 V in the stress bench at tt.
      - serious

@@ -189,8 +189,11 @@ def pump_kohm(point):
     return 1 / (2 * point.choice.cco_loop_mhz * 1e6 * point.cfly.c_pf * 1e-12) / 1e3
 
 
-def deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits.LIMITS):
-    """ngspice deck of the AC loop gain of cpldo_core with VCP held and the loop broken at SENSE."""
+def deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits.LIMITS, control=None, supply=False):
+    """ngspice deck of the AC loop gain of cpldo_core with VCP held and the loop broken at SENSE.
+
+    With supply, the AC source drives VIN instead and SENSE follows VOUT, for the supply rejection.
+    """
     resistance = _positive(pump_kohm(point), "pump output resistance")
     reservoir = _positive(point.cr.c_pf, "CR")
     vout = design.VREF_V * (1 + point.r1.r_kohm / point.r2.r_kohm)
@@ -204,7 +207,7 @@ def deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits.LIMITS):
         + sim.header(setting.process, setting.temp)
         + f".include {netlist}\n\n"
         + f"Xdut vin vcp vout sense vref 0 {CELL}\n"
-        + f"Vin vin 0 dc {setting.vdd:g}\n"
+        + f"Vin vin 0 dc {setting.vdd:g}{' ac 1' if supply else ''}\n"
         # VCP's level comes through 1 H, so that at AC the pump is its output resistance and CR to VOUT
         + f"Vcp vcphold 0 dc {vcp_v:g}\n"
         + "Lhold vcphold vcp 1\n"
@@ -212,11 +215,11 @@ def deck(netlist, corner, load_ma, vcp_v, point, limits_file=limits.LIMITS):
         + f"Cpump pumpac 0 {PUMP_GROUND_UF:g}u\n"
         + f"Creservoir vcp vout {reservoir:g}p\n"
         + f"Vref vref 0 dc {design.VREF_V:g}\n"
-        + "Vinj sense vout dc 0 ac 1\n"
+        + f"Vinj sense vout dc 0{'' if supply else ' ac 1'}\n"
         + f"Iload vout 0 dc {load_ma:g}m\n"
         # at ss, -40 C and 10 mA the operating point needs a start near regulation, or gmin stepping overflows
         + f".nodeset v(vout)={vout:g} v(xdut.ng)={vout + NG_START_V:g}\n\n"
-        + analysis()
+        + (control or analysis())
         + ".end\n"
     )
 

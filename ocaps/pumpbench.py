@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ocaps import runlog
 from ocaps.measure import pump, stress
 
 SWITCH_MODEL = "msky130_fd_pr__pfet_01v8"
@@ -152,8 +153,9 @@ def main(argv=None):
         print("error: no run folder (--folder or SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        runlog.check(folder)
         out, worst = figures(arguments.bench, folder, arguments.netlist)
-    except (BenchError, pump.MeasureError, stress.StressError) as error:
+    except (BenchError, pump.MeasureError, stress.StressError, runlog.LogError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for key, value in out.items():

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ocaps.measure import pump, regulator, stress
+from ocaps import runlog
+from ocaps.measure import pump, regulator, stress, tone
 from ocaps.pumpbench import BenchError, read
 
 
@@ -34,7 +36,16 @@ class StressRun:
     stop: float
 
 
-BENCHES = ("dc", "dc_crossing", "start", "stress", "step")
+@dataclass(frozen=True)
+class PsrRun:
+    raw: str
+    figure: str
+    tone: float
+    start: float
+    periods: int
+
+
+BENCHES = ("dc", "dc_crossing", "start", "stress", "step", "psr_lf", "psr_hf")
 
 VOUT = "v(vout)"
 VCP = "v(xdut.vcp)"
@@ -80,6 +91,16 @@ STEP_FINAL = Window("final", 7e-6, 8e-6)
 STEP_MIN_CYCLES = 4
 # the release back to 1 mA is searched for after the final window
 RELEASE_AFTER = 1.5e-6
+
+# supply-rejection benches: the tone on VIN, the start of the fit and its whole periods, and the CCO harmonics
+# fitted beside the tone where the window holds many clock periods
+PSR_INPUT = "v(vin)"
+PSR_RUNS = {
+    "psr_lf": PsrRun("psr_lf.raw", "psr_10k_db", 10e3, 2e-6, 1),
+    "psr_hf": PsrRun("psr_hf.raw", "psr_1m_db", 1e6, 2e-6, 10),
+}
+PSR_HARMONICS = {"psr_lf": 0, "psr_hf": 3}
+TREND_BOUND = re.compile(r"^\.param\s+trend_bound_uv\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 # nodes of the stress deck that must start at rest, within the sources at t = 0
 START_NODES = ("vout", "xdut.vcp", "xdut.xcore.ng", "xdut.xpump.vddp")
@@ -394,6 +415,61 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None, rele
     return out, lines
 
 
+def trend_bound(netlist):
+    """The bound on the fitted drift of VOUT that the deck writes as .param trend_bound_uv, in volts."""
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{netlist}: netlist not found") from None
+    found = TREND_BOUND.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: trend_uv: {len(found)} lines of .param trend_bound_uv, not one")
+    try:
+        bound = float(found[0])
+    except ValueError:
+        raise BenchError(f"{netlist}: trend_uv: the bound {found[0]!r} is not a number") from None
+    if not math.isfinite(bound) or bound <= 0:
+        raise BenchError(f"{netlist}: trend_uv: the bound {found[0]} is not a positive number")
+    return bound * 1e-6
+
+
+def psr_figures(bench, folder, netlist=None, runs=None, harmonics=None):
+    run = (runs or PSR_RUNS)[bench]
+    count = (PSR_HARMONICS if harmonics is None else harmonics)[bench]
+    folder = Path(folder)
+    raw = folder / run.raw
+    time, wave = read(raw)
+    window = Window("fit", run.start, run.start + run.periods / run.tone)
+    stop = window_end(raw, time, window)
+
+    out, lines = {}, []
+    tones = {"tone": run.tone}
+    if count:
+        first, last, cycles = clock_periods(raw, time, wave, window, stop, DC_MIN_CYCLES, "f_cco_mhz")
+        clock = cycles / (last - first)
+        tones.update({f"harmonic {k}": k * clock for k in range(1, count + 1)})
+        out["f_cco_mhz"] = clock / 1e6
+
+    with measuring(raw, run.figure):
+        source = tone.fit(time, wave(PSR_INPUT), tones, window.start, stop, period=1 / run.tone, name=PSR_INPUT)
+        output = tone.fit(time, wave(VOUT), tones, window.start, stop, period=1 / run.tone, name=VOUT)
+        out[run.figure] = tone.rejection_db(source, output, "tone")
+    phase = (output.tones["tone"].phase - source.tones["tone"].phase + 180) % 360 - 180
+    out[run.figure.removesuffix("_db") + "_deg"] = phase
+    out[run.figure.removesuffix("_db") + "_residual_uv"] = 1e6 * output.residual
+
+    if bench == "psr_lf":
+        bound = trend_bound(netlist or folder / "run.sp")
+        with measuring(raw, "trend_uv"):
+            drift = tone.trend_volts(output, window.start, stop)
+        out["trend_uv"] = 1e6 * drift
+        with measuring(raw, "trend_uv"):
+            tone.check_trend(drift, bound, VOUT)
+    lines.append(f"{run.figure} is fitted from {window.start * 1e6:g} to {stop * 1e6:g} us")
+    return out, lines
+
+
 def figures(bench, folder, netlist=None):
     if bench == "dc":
         return dc_figures(folder)
@@ -405,6 +481,8 @@ def figures(bench, folder, netlist=None):
         return stress_figures(folder, netlist)
     if bench == "step":
         return step_figures(folder, netlist)
+    if bench in PSR_RUNS:
+        return psr_figures(bench, folder, netlist)
     raise BenchError(f"no bench {bench!r}, the benches are {', '.join(BENCHES)}")
 
 
@@ -424,12 +502,13 @@ def main(argv=None):
         print("error: no run folder (--folder or SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        runlog.check(folder)
         out, lines = figures(arguments.bench, folder, arguments.netlist)
     except FigureNotSettled as error:
         print(f"{error.figure} = {error.drift_mv:.6g}")
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (BenchError, pump.MeasureError, stress.StressError) as error:
+    except (BenchError, pump.MeasureError, stress.StressError, runlog.LogError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for key, value in out.items():

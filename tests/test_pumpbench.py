@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -160,6 +161,7 @@ def cco(high, frequency, kick=False, outside=""):
 def simulate(folder, bench, body, stop, save, step):
     control = f".control\n{save}\ntran {number(step)} {number(stop)} 0 {number(step)}\nwrite {bench}.raw\n.endc\n.end\n"
     sim.run(folder, f"* pumpbench synthetic {bench}\n" + sim.header("tt", 27) + body + control)
+    (folder / "run.log").write_text((folder / "run.out").read_text())
     return folder
 
 
@@ -445,6 +447,11 @@ def test_start_vin_never_rising_through_the_level_fails(tmp_path):
 
 
 def run_main(capsys, *arguments):
+    """The post script on a run folder, with a clean ngspice log where the test wrote none."""
+    if "--folder" in arguments:
+        log = Path(arguments[arguments.index("--folder") + 1]) / "run.log"
+        if not log.exists():
+            log.write_text("* synthetic run\n")
     status = pumpbench.main([str(argument) for argument in arguments])
     captured = capsys.readouterr()
     return status, captured.out, captured.err

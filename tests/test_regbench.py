@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -175,6 +176,7 @@ def simulate(folder, name, body, stop, save=None, control=None):
     saving = f"save {' '.join(save)}\n" if save else ""
     control = control or f"{saving}tran {number(STEP)} {number(stop)} 0 {number(STEP)}\nwrite {name}.raw\n"
     sim.run(folder, f"* regbench synthetic {name}\n{body}.control\n{control}.endc\n.end\n")
+    (folder / "run.log").write_text((folder / "run.out").read_text())
     return folder
 
 
@@ -231,6 +233,7 @@ def stress(folder, light, heavy, save=None):
         lines += ["reset"] + ([f"save {' '.join(save)}"] if save else []) + ["tran 10n 3u", f"write {raw}"]
     control = ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     sim.run(folder, "* regbench synthetic stress\n" + sim.header("tt", 27) + STRESS + control)
+    (folder / "run.log").write_text((folder / "run.out").read_text())
     return folder
 
 
@@ -241,6 +244,11 @@ def waves(folder, name):
 
 
 def run_main(capsys, *arguments):
+    """The post script on a run folder, with a clean ngspice log where the test wrote none."""
+    if "--folder" in arguments:
+        log = Path(arguments[arguments.index("--folder") + 1]) / "run.log"
+        if not log.exists():
+            log.write_text("* synthetic run\n")
     status = regbench.main([str(argument) for argument in arguments])
     captured = capsys.readouterr()
     return status, captured.out, captured.err

@@ -32,10 +32,10 @@ write settle.raw
 """
 
 
-def settle_runs(tmp_path, supplies=SUPPLIES, deck=SETTLE):
+def settle_runs(tmp_path, supplies=SUPPLIES, deck=SETTLE, bench="settle"):
     for name, vdd in supplies.items():
-        folder = tmp_path / "spec" / "settle" / name
-        sim.run(folder, deck.replace("{vdd}", str(vdd)))
+        folder = tmp_path / "spec" / bench / name
+        sim.run(folder, deck.replace("{vdd}", str(vdd)).replace("write settle.raw", f"write {bench}.raw"))
     return tmp_path
 
 
@@ -121,6 +121,20 @@ def set_value(raw, name, point, value):
     data = bytearray(raw.read_bytes())
     struct.pack_into("<d", data, start + 8 * (point * len(names) + names.index(name)), value)
     raw.write_bytes(bytes(data))
+
+
+def test_table_of_the_settle_bench_at_10ma(tmp_path):
+    folder = settle_runs(tmp_path, bench="settle_10ma")
+    net = tmp_path / "cpldo.spice"
+    net.write_text("* netlist\n")
+    text = state.table(folder, LIMITS, net, bench="settle_10ma", load="10 mA")
+    first, generated = text.splitlines()[:2]
+    assert first == "* settled state of cpldo at 10 mA, every node at the end of the settle_10ma bench, picked by the corner's supply"
+    assert f"--bench settle_10ma) from {net}" in generated
+    assert evaluate(text, SUPPLIES["tt"], "vout", tmp_path) == pytest.approx(SUPPLIES["tt"] / 3, rel=1e-5)
+    # the runs of the 1 mA bench are not those of the 10 mA bench
+    with pytest.raises(StateError, match="raw file not found"):
+        state.table(folder, LIMITS, net)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
@@ -279,10 +293,12 @@ def test_table_without_digest_fails(tmp_path):
         state.digest(table)
 
 
-def test_committed_table_belongs_to_the_design(tmp_path, monkeypatch):
+@pytest.mark.parametrize("table", [TABLE, TABLE.with_name("cpldo_10ma.ic")])
+def test_committed_table_belongs_to_the_design(tmp_path, monkeypatch, table):
     """A state table made from another netlist must be regenerated with make state."""
     # the netlist names its design file, so it is rendered from the same relative path as make netlist does
     monkeypatch.chdir(ROOT)
     netlist.write(design.load(DESIGN.relative_to(ROOT)), tmp_path, cells=("cpldo",))
     digest = hashlib.sha256((tmp_path / "cpldo.spice").read_bytes()).hexdigest()
-    assert state.digest(TABLE) == digest
+    assert state.digest(table) == digest
+

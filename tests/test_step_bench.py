@@ -238,6 +238,7 @@ def step_run(
     traces[PHASE] = clock(time)
     kept = {name: wave for name, wave in traces.items() if name not in leave}
     write_raw(folder / "step.raw", time, kept)
+    (folder / "run.log").write_text("* synthetic run\n")
 
     # a dip of 2 mV without the step stands for the ripple of VOUT
     quiet = {VOUT: noload_vout or dip(step, depth=0.002), LOAD: noload_load or [(0, 1e-3)]}

@@ -43,11 +43,14 @@ The sign-off benches of the regulator are plain decks in benches/ that signoff r
 | dc | VIN at the corner's supply from a settled state at 1 mA, the load steps to 10 mA at 4 µs, 8.8 µs in all | 2 ns | vout_1ma, vout_10ma, iq_1ma_ua, iq_10ma_ua, iq_ua, load_reg_mv_ma, ripple_vcp_mv, ripple_vout_mv, f_cco_1ma_mhz, f_cco_10ma_mhz, f_cco_mhz, vcp_1ma_v, vcp_10ma_v and the settling drifts |
 | start | VIN ramps from 0 in 10 µs into 1 mA, 16 µs in all | 2 ns | startup_us, vout_final_v, vout_peak_v |
 | stress | two transients of 20 µs in one run: VIN ramps from 0 in 10 µs into 1 mA, the load steps to 10 mA at 15 µs and back at 17.5 µs; then the same from a start into 10 mA with the steps to 1 mA and back; every node saved | 0.5 ns | max_pair_v from t = 0 over both transients, max_forward_v in the steady windows (13 to 15 µs), max_forward_start_v over the whole of both |
+| psr_lf | from the settled state at 10 mA, VIN at the corner's supply with 20 mV at 10 kHz, 102 µs | 3 ns | psr_10k_db, psr_10k_deg, the fit's residual and trend_uv, fitted over the one whole period from 2 to 102 µs |
+| psr_hf | from the settled state at 10 mA, VIN at the corner's supply with 20 mV at 1 MHz, 12 µs | 1 ns | psr_1m_db, psr_1m_deg, the residual and f_cco_mhz, fitted over the ten whole periods from 2 to 12 µs |
 | step | from the settled state at 1 mA the load rises to 10 mA in 100 ns at 2.5 µs and falls back to 1 mA in 100 ns at 8 µs, 10 µs in all, then 8 µs with no step | 1 ns | undershoot_mv, undershoot_at_ns, noload_mv, vout_final_v, recovery_us, q_ng_pc, vcp_drop_mv, mu_peak_ua, overshoot_mv, overshoot_at_ns (see "The load step", Benches) |
 | settle | VIN ramps from 0 in 10 µs into 1 mA, 40 µs in all, every node saved | 1 ns | none; `make state` writes its last time point into benches/state/cpldo.ic, with the mean of VCP over the last 2 µs as `vcp_settled` for the held step bench and the loop gain |
+| settle_10ma | the same into 10 mA | 1 ns | none; `make state` writes its last time point into benches/state/cpldo_10ma.ic |
 | dc_crossing | design time only: VIN ramps from 0 in 10 µs into 1 mA, the regulator settles until 40 µs, then the windows of the dc bench at 1 mA (40.5 to 45 µs) and, after a step to 10 mA at 45 µs, at 10 mA (53 to 59 µs), and the load falls back to 1 mA in 100 ns at 59 µs, 61.5 µs in all | 1 ns | the figures of the dc bench, overshoot_mv and overshoot_at_ns |
 
-The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 4 µs at 1 mA and 4.6 to 8.8 µs at 10 mA. The 10 mA window begins 0.6 µs after the step, while VOUT still settles, so vout_10ma and load_reg_mv_ma include the remaining settling (review finding R4.7): against the 14 µs bench it moves vout_10ma by 0.15 to 0.25 mV, about 0.02 to 0.03 mV/mA of load_reg, as large as load_reg itself (see Cost). load_reg is therefore read as a stretch figure that includes the settling and does not resolve the load regulation; it gates nothing. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 14 to 16 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground. The stress bench finds its operating point by gmin stepping (`.option noopiter`), because the plain Newton start from zero can settle on a second solution that the kit's model of res_xhigh_po allows, in which the voltage coefficient makes the body of the short RG negative at about 48 V across it and NG sits near 4.6 V with VIN at 0. Its post script fails a run in which VOUT, VCP, NG or VDDP starts more than 0.1 V outside the voltages of VIN and VREF at t = 0.
+The dc bench averages every figure over the whole CCO periods of a window, at least 20, found from the rising edges of the first ring stage through half the mean VDDP. The windows are 0.5 to 4 µs at 1 mA and 4.6 to 8.8 µs at 10 mA. The 10 mA window begins 0.6 µs after the step, while VOUT still settles, so vout_10ma and load_reg_mv_ma include the remaining settling (review finding R4.7): against the 14 µs bench it moves vout_10ma by 0.15 to 0.25 mV, about 0.02 to 0.03 mV/mA of load_reg, as large as load_reg itself (see Cost). load_reg is therefore read as a stretch figure that includes the settling and does not resolve the load regulation; it gates nothing. Its settling test splits the whole periods of each window into a first and a last quarter and fails when the mean of VOUT moves by more than 1 mV, or the mean of VCP by more than 10 mV, between them. iq_ua is the larger of the values at 1 mA and 10 mA, and each is the VIN current less the load current, read through a 0 V source in series with the load. The start bench takes the final value of VOUT as its mean over the whole periods from 14 to 16 µs, which must pass the same settling test, and startup_us is the time from the end of the ramp until VOUT enters the band of 24 mV about that value for the last time. In the start and stress benches the load is a current times tanh(VOUT/0.1 V), so that an idle output is not pulled below ground. The stress bench finds its operating point by gmin stepping (`.option noopiter`), because the plain Newton start from zero can settle on a second solution that the kit's model of res_xhigh_po allows, in which the voltage coefficient makes the body of the short RG negative at about 48 V across it and NG sits near 4.6 V with VIN at 0. Its post script fails a run in which VOUT, VCP, NG or VDDP starts more than 0.1 V outside the voltages of VIN and VREF at t = 0. Every post script fails a run whose ngspice log shows an .ic line that was ignored for a node the netlist lacks, because ngspice only warns and then starts from an unsettled state (review finding R4.3).
 
 The dc bench starts from a settled state, because the pump loop needs about 30 µs to settle from a VIN ramp. benches/state/cpldo.ic holds an .ic line for every node of the regulator with one value for each corner, chosen by the supply parameter vdd, and ngspice holds the nodes there for the operating point and then releases them (no uic). `make state` writes the table from the settle bench and records the digest of the netlist it belongs to, and a test fails when the committed table was made from another netlist. The table is picked by the supply alone, so a crossing of the specification's ranges does not start settled from it, and the dc bench then fails its settling test. The crossings are run with dc_crossing instead, which settles from its own ramp and applies the same settling test. The settle runs of `make state` of 2026-12-23, averaged over the whole periods from 34 to 40 µs, gave VOUT of 1.20062, 1.20083 and 1.20100 V and iq of 120.57, 108.34 and 131.25 µA at tt, ss_cold and ff_hot, against 1.20064, 1.20084 and 1.20104 V and 120.34, 107.99 and 131.18 µA in the 1 mA window of the dc bench that starts from their state (`signoff run` of 2026-12-23).
 
@@ -143,6 +146,42 @@ CM and RM were derived again with the first stage's own poles in the AC run, wit
 | CR | 20 pF | 40 pF | VCP sags less in the load step, and the smaller C2 gives back the area |
 | MP in cpldo | 200 fingers | one instance with nf = 200 | half the analysis time, the same VGS and gate capacitance |
 | dc bench | VIN ramps in 10 µs | starts from a settled state at the corner's supply | the pump loop needs about 30 µs to settle from a VIN ramp |
+
+## Supply rejection
+
+psr_lf and psr_hf start from the state settled at 10 mA (benches/state/cpldo_10ma.ic, written by `make state` from the settle_10ma bench) with the load at 10 mA from t = 0, so the fit reads the tone and not the settling after a load step. Each post script fits VIN and VOUT by weighted least squares (ocaps.measure.tone, trapezoid weights on ngspice's own time points) over whole periods of the tone, with an offset, a slope and a square term beside it. psr_lf fails when the fitted drift of VOUT over its window passes the bound that the deck writes (`.param trend_bound_uv=50`). psr_hf measures the CCO frequency over its window from the same edges as the dc bench and fits its first three harmonics beside the tone. The figures are from `make psr-ac` of 2026-12-23, whose `signoff sim` runs both benches at the three corners, and `signoff run` of the same day read the same.
+
+| Corner | psr_10k_db | trend_uv | psr_1m_db | f_cco_mhz at 10 mA | Limit |
+|---|---|---|---|---|---|
+| tt | -76.6 dB | 6.7 µV | -40.0 dB | 7.75 MHz | |
+| ss_cold | -70.0 dB | 20.1 µV | -48.3 dB | 9.19 MHz | |
+| ff_hot | -74.2 dB | -10.2 µV | -33.4 dB | 5.58 MHz | specification rows psr_10k, at most -50 dB, and psr_1m, at most -30 dB |
+
+Both rows are met at every corner on the schematic. psr_1m has 3.4 dB of margin at ff_hot, where the bench-cost study of the plan, from a state at 1 mA and with the design of that day, had read -29 dB.
+
+At 10 kHz the tone at VOUT is 3 to 6 µV against 0.5 to 1.7 mV rms of pump ripple that the fit leaves, so psr_lf needs a 1 ns step. With larger steps the runs were not usable: at 4 ns the run at tt and at 5 ns that at ss_cold stopped on a time step too small at the oscillator's bias node, at 2 ns the run at ss_cold jumped to a state with VCP at 5.3 V and VDDP above VIN (pending as miss:psr:false_solution, and failed by the trend bound), and at 3 ns the runs completed but read psr_10k 2.3 dB below and 7.2 dB above the AC analysis at tt and ff_hot, and the run with no tone stopped on a time step too small (design-time copies of the deck, not committed). At 1 ns every corner completed. A run at 1 ns costs more than the 160 CPU seconds that "OCAPS architecture", Budgets, allows psr_lf (see "Flow and its cost", Ledger), pending as miss:cost:psr_lf.
+
+### Second simulation
+
+`python -m ocaps.psrac` (in `make psr-ac`) runs an AC analysis of cpldo_core at 10 mA with VCP held, as `make loopgain` does, with the unit AC source on VIN and SENSE tied to VOUT. VCP is held at vcp_settled of the 10 mA state through 1 H, and the pump is its output resistance 1/(2·f·Cfly) to AC ground with CR to VOUT. The bench psr_hf_held is psr_hf with VCP held by a source at the same voltage, and it must agree with the AC analysis within 3.5 dB and 10° at every corner. The table is from `make psr-ac` of 2026-12-23 (build/regulator/psr_ac/psr_ac.md).
+
+| Corner | Bench | Frequency | AC with VCP held (dB, °) | Transient (dB, °) | Difference (dB, °) | Within 3.5 dB and 10° |
+|---|---|---|---|---|---|---|
+| tt | psr_lf | 10 kHz | -78.8, -162 | -76.6, -148 | +2.2, +14 | no |
+| tt | psr_hf | 1000 kHz | -43.0, 108 | -40.0, 37 | +3.0, -72 | no |
+| tt | psr_hf_held | 1000 kHz | -43.0, 108 | -43.7, 107 | -0.7, -1 | yes |
+| ss_cold | psr_lf | 10 kHz | -70.1, -159 | -70.0, -145 | +0.1, +13 | no |
+| ss_cold | psr_hf | 1000 kHz | -42.2, 141 | -48.3, 48 | -6.1, -92 | no |
+| ss_cold | psr_hf_held | 1000 kHz | -42.2, 141 | -43.2, 140 | -0.9, -0 | yes |
+| ff_hot | psr_lf | 10 kHz | -72.5, -163 | -74.2, 72 | -1.7, -125 | no |
+| ff_hot | psr_hf | 1000 kHz | -39.7, 102 | -33.4, 23 | +6.3, -79 | no |
+| ff_hot | psr_hf_held | 1000 kHz | -39.7, 102 | -41.0, 100 | -1.3, -3 | yes |
+
+psr_hf_held agrees with the AC analysis within 1.3 dB and 3° at every corner. psr_hf differs from both, because the supply also reaches NG through the pre-regulator, the pump, VCP and RG, which the held analysis leaves out. That path improves psr_1m by 5.1 dB at ss_cold and worsens it by 3.7 dB at tt and by 7.6 dB at ff_hot, where it sets the figure. At 10 kHz the magnitudes agree within 2.2 dB, and the phase of a tone of a few microvolts under the ripple is not resolved at ff_hot. `python -m ocaps.psrref` reruns psr_lf at tt with no tone and fits the difference of the two runs, which removes what they share. It read -78.77 dB against -76.56 dB from the direct fit, 2.21 dB apart, within the 3 dB asked of it, and against -78.8 dB from the AC analysis.
+
+### C2 removed
+
+The fault c2_removed takes C2 out of the amplifier's template, and its build removes the lines of C2's midpoint from both state tables. The planted copy read psr_1m of -40.0, -49.5 and -33.3 dB at tt, ss_cold and ff_hot (the faults step of `signoff run signoff/cpldo.toml` in `make signoff` of 2026-12-23), within 1.2 dB of the design, so spec:psr_1m does not catch it, as review finding O3 expected. The fault stays pending as cpldo:faults:c2_removed, and the design is not weakened to catch it. Its residual ripple at VOUT rose from 0.42 to 1.41 mV rms at tt, because C2 also filters the pump ripple into NG.
 
 ## Bench settings
 
