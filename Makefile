@@ -11,7 +11,7 @@ PUMP := build/pump
 LAYOUTS := build/gds/cpldo_pass.gds
 VERDICT := build/signoff.out
 
-.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held stress-step ratio psr-ac test clean
+.PHONY: all venv constraints netlist layout build signoff compare cost pump loopgain crossings state step-held stress-step ratio psr-ac loop-ac test clean
 
 all: signoff
 
@@ -118,18 +118,28 @@ psr-ac: netlist | venv
 	$(PY) -m ocaps.psrac build/netlist/cpldo_core.spice build/psr/sim --out build/regulator/psr_ac
 	$(PY) -m ocaps.psrref build/psr/sim/spec/psr_lf/tt --out build/psr/quiet
 
+# design-time checks of the loop bench: the AC loop gain with VCP held at every corner and load, and a second
+# injection amplitude at tt
+loop-ac: netlist | venv
+	signoff sim signoff/cpldo.toml loop --schematic --out build/loop/sim
+	signoff sim signoff/cpldo.toml loop --schematic --corner tt --at amp=2m --out build/loop/half
+	$(PY) -m ocaps.loopgain build/netlist/cpldo_core.spice --out build/regulator/loopgain
+	$(PY) -m ocaps.loopcompare build/loop/sim build/regulator/loopgain --out build/loop/compare.md \
+		--amplitude build/loop/sim/spec/loop/tt/post.log build/loop/half/spec/loop/tt_amp_2m/post.log
+
 # design-time CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array
 ARRAY ?= $(REDUCED)
 ratio: build | venv
 	signoff sim signoff/cpldo.toml dc --corner tt --schematic --samples 0 -j 1 --out build/ratio/sim
 	$(PY) -m ocaps.ratio build/ratio/sim/spec/dc/tt $(ARRAY) --out build/ratio
 
-# the settled states at 1 mA and 10 mA that the dc, step and psr benches start from, regenerated after every change of the
-# regulator's netlist
+# the settled states at 1 mA and 10 mA that the dc, step, psr and loop benches start from, regenerated after every
+# change of the regulator's netlist
 state: netlist | venv
 	signoff sim signoff/cpldo.toml settle settle_10ma --schematic --out build/state/sim
 	$(PY) -m ocaps.state build/state/sim --out benches/state/cpldo.ic
 	$(PY) -m ocaps.state build/state/sim --bench settle_10ma --load "10 mA" --out benches/state/cpldo_10ma.ic
+	$(PY) -m ocaps.state --loads benches/state/cpldo.ic benches/state/cpldo_10ma.ic --out benches/state/cpldo_loads.ic
 
 test: venv
 	$(PY) -m pytest -q

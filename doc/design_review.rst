@@ -93,7 +93,7 @@ Pump and oscillator
      - serious
      - A ripple budget of 5 mV at VOUT ("OCAPS architecture", Budgets), with CR and the flying capacitors sized by equations 9 and 10. The dc bench prints the ripple, the step bench its reading with no step, and the loop bench fits the CCO harmonics beside its tones.
      - ripple_vcp_mv and ripple_vout_mv of the dc bench, noload_mv of the step bench, and the loop bench against the AC loop gain with VCP held.
-     - noload_mv is read in `signoff run signoff/cpldo.toml` of 2026-12-23 ("The load step", Figures). The ripple at VOUT misses the budget, pending as miss:dc:ripple_vout. The loop bench is not built, pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma, and equation 10 against ngspice as unbuilt:model:pump_ripple.
+     - noload_mv is read in `signoff run signoff/cpldo.toml` of 2026-12-23 ("The load step", Figures). The ripple at VOUT misses the budget, pending as miss:dc:ripple_vout. The loop bench fits the CCO's first three harmonics beside its tones and fails when a tone lies within 0.5 MHz of one of them (tests/test_loop_bench.py, and `make loop-ac` of 2026-12-23 at every corner, "The regulator", Loop bench). Equation 10 against ngspice is pending as unbuilt:model:pump_ripple.
    * - B2
      - The pump area of 5,000 µm² left at most 3.4 pF of reservoir, for which equation 10 gives far more than 5 mV of ripple at VOUT.
      - serious
@@ -413,7 +413,7 @@ Benches and flow
      - blocking
      - All tones in one run from 0.5 MHz with the CCO harmonics fitted beside them, each load from its own settled state, the second amplitude a design-time check only, and the bench priced from one run at tt before the ledger relies on it.
      - The loop bench's row in the ledger, priced from its own run, and its comparison with the AC loop gain.
-     - Not built, pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
+     - Met on the schematic. The loop bench runs all ten tones at once from 0.5 MHz, each load from its own state in one deck, with the CCO's harmonics fitted beside the tones, at 33 s of CPU a run at tt ("Flow and its cost", Ledger). It agrees with `make loopgain` within 1.3 dB and 2.0° at every corner and load, and a second amplitude is checked at tt only (`make loop-ac` of 2026-12-23, "The regulator", Loop bench). The layout items stay pending as cpldo:spec:pm_1ma and cpldo:spec:pm_10ma.
    * - R4.3
      - Under a planted layout fault signoff reaches only the nets labelled in the top cell, while nearly every .ic line of the state table names an inner net. ngspice only warns about such a line and runs on, so a fault would be judged on a start-up transient of a pump that needs about 30 µs to settle.
      - serious

@@ -45,7 +45,7 @@ class PsrRun:
     periods: int
 
 
-BENCHES = ("dc", "dc_crossing", "start", "stress", "step", "psr_lf", "psr_hf")
+BENCHES = ("dc", "dc_crossing", "start", "stress", "step", "psr_lf", "psr_hf", "loop")
 
 VOUT = "v(vout)"
 VCP = "v(xdut.vcp)"
@@ -101,6 +101,16 @@ PSR_RUNS = {
 }
 PSR_HARMONICS = {"psr_lf": 0, "psr_hf": 3}
 TREND_BOUND = re.compile(r"^\.param\s+trend_bound_uv\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+# loop bench: both loads' raw files, the fitted window, the least distance of a tone from the CCO's first three
+# harmonics, and the injection sources whose tones the deck sets
+SENSE = "v(sense)"
+LOOP_RAWS = {"1ma": "loop_1ma.raw", "10ma": "loop_10ma.raw"}
+LOOP_WINDOW = Window("loop", 1e-6, 7e-6)
+LOOP_DISTANCE_HZ = 0.5e6
+LOOP_HARMONICS = 3
+INJECTION = re.compile(r"^vinj\d+\s+\S+\s+\S+\s+sin\(\s*0\s+\S+\s+(\S+)\s+0\s*\)\s*$", re.MULTILINE | re.IGNORECASE)
+SUFFIX = {"meg": 1e6, "k": 1e3, "g": 1e9, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 # nodes of the stress deck that must start at rest, within the sources at t = 0
 START_NODES = ("vout", "xdut.vcp", "xdut.xcore.ng", "xdut.xpump.vddp")
@@ -470,6 +480,56 @@ def psr_figures(bench, folder, netlist=None, runs=None, harmonics=None):
     return out, lines
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|k|g|m|u|n)?", text.lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def injection_tones(netlist):
+    """The frequencies of the deck's injection sources, each once."""
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{netlist}: netlist not found") from None
+    tones = [spice_number(found) for found in INJECTION.findall(text)]
+    if len(tones) < 2:
+        raise BenchError(f"{netlist}: {len(tones)} injection sources, at least two are needed for a crossover")
+    if len(set(tones)) != len(tones):
+        raise BenchError(f"{netlist}: two injection sources share a frequency")
+    return sorted(tones)
+
+
+def loop_figures(folder, netlist=None, window=None, distance=None):
+    folder = Path(folder)
+    window = window or LOOP_WINDOW
+    distance = LOOP_DISTANCE_HZ if distance is None else distance
+    tones = injection_tones(netlist or folder / "run.sp")
+    out, lines = {}, []
+    for key, name in LOOP_RAWS.items():
+        raw = folder / name
+        time, wave = read(raw)
+        stop = window_end(raw, time, window)
+        first, last, cycles = clock_periods(raw, time, wave, window, stop, DC_MIN_CYCLES, f"f_cco_{key}_mhz")
+        clock = cycles / (last - first)
+        named = {f"tone {k}": f for k, f in enumerate(tones)}
+        with measuring(raw, f"pm_{key}_deg"):
+            tone.clear_of_harmonics(named, clock, distance, LOOP_HARMONICS)
+            fitted = {**named, **{f"harmonic {k}": k * clock for k in range(1, LOOP_HARMONICS + 1)}}
+            sense = tone.fit(time, wave(SENSE), fitted, window.start, stop, name=SENSE)
+            output = tone.fit(time, wave(VOUT), fitted, window.start, stop, name=VOUT)
+            loop = tone.loop_gain(sense, output, list(named))
+            crossover = tone.phase_margin(loop.frequency, loop.gain)
+        out[f"pm_{key}_deg"] = crossover.pm
+        out[f"ugf_{key}_khz"] = crossover.frequency / 1e3
+        out[f"f_cco_{key}_mhz"] = clock / 1e6
+        gains = ", ".join(f"{f / 1e6:g} MHz {20 * math.log10(abs(t)):.1f} dB" for f, t in zip(loop.frequency, loop.gain))
+        lines.append(f"|T| at {key.replace('ma', ' mA')}: {gains}")
+    return out, lines
+
+
 def figures(bench, folder, netlist=None):
     if bench == "dc":
         return dc_figures(folder)
@@ -483,6 +543,8 @@ def figures(bench, folder, netlist=None):
         return step_figures(folder, netlist)
     if bench in PSR_RUNS:
         return psr_figures(bench, folder, netlist)
+    if bench == "loop":
+        return loop_figures(folder, netlist)
     raise BenchError(f"no bench {bench!r}, the benches are {', '.join(BENCHES)}")
 
 

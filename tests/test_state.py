@@ -293,7 +293,7 @@ def test_table_without_digest_fails(tmp_path):
         state.digest(table)
 
 
-@pytest.mark.parametrize("table", [TABLE, TABLE.with_name("cpldo_10ma.ic")])
+@pytest.mark.parametrize("table", [TABLE, TABLE.with_name("cpldo_10ma.ic"), TABLE.with_name("cpldo_loads.ic")])
 def test_committed_table_belongs_to_the_design(tmp_path, monkeypatch, table):
     """A state table made from another netlist must be regenerated with make state."""
     # the netlist names its design file, so it is rendered from the same relative path as make netlist does
@@ -302,3 +302,40 @@ def test_committed_table_belongs_to_the_design(tmp_path, monkeypatch, table):
     digest = hashlib.sha256((tmp_path / "cpldo.spice").read_bytes()).hexdigest()
     assert state.digest(table) == digest
 
+
+def loads_tables(tmp_path, light_nodes=("vout", "xdut.vcp"), heavy_digest="a" * 64):
+    light = tmp_path / "light.ic"
+    heavy = tmp_path / "heavy.ic"
+    light.write_text("* light\n* netlist sha256 " + "a" * 64 + "\n" + "".join(
+        f".ic v({node})={{(vdd < 1.71 ? 1.0 : (vdd < 1.89 ? 1.1 : 1.2))}}\n" for node in light_nodes))
+    heavy.write_text("* heavy\n* netlist sha256 " + heavy_digest + "\n" + "".join(
+        f".ic v({node})={{(vdd < 1.71 ? 2.0 : (vdd < 1.89 ? 2.1 : 2.2))}}\n" for node in ("vout", "xdut.vcp")))
+    return light, heavy
+
+
+def test_loads_table_picks_each_table_by_the_load(tmp_path):
+    light, heavy = loads_tables(tmp_path)
+    text = state.loads_table(light, heavy, 5.5)
+    line = next(line for line in text.splitlines() if line.startswith(".ic v(vout)="))
+    expression = line.split("=", 1)[1]
+    for load, expected in (("1m", 1.1), ("5.4m", 1.1), ("5.6m", 2.1), ("10m", 2.1)):
+        deck = f"pick\n.param load={load} vdd=1.8\nV1 a 0 {expression}\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+        out = sim.run(tmp_path / f"load_{load}", deck)
+        assert float(re.search(r"v\(a\) = (\S+)", out).group(1)) == pytest.approx(expected)
+    assert f"* netlist sha256 {'a' * 64}" in text
+
+
+def test_loads_table_refuses_other_netlists_or_nodes(tmp_path):
+    light, heavy = loads_tables(tmp_path, heavy_digest="b" * 64)
+    with pytest.raises(StateError, match="different netlists"):
+        state.loads_table(light, heavy, 5.5)
+    light, heavy = loads_tables(tmp_path, light_nodes=("vout",))
+    with pytest.raises(StateError, match="different nodes, first xdut.vcp"):
+        state.loads_table(light, heavy, 5.5)
+
+
+def test_loads_table_refuses_a_garbled_line(tmp_path):
+    light, heavy = loads_tables(tmp_path)
+    light.write_text(light.read_text() + ".ic v(vout)=1.0\n")
+    with pytest.raises(StateError, match="cannot parse"):
+        state.loads_table(light, heavy, 5.5)

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending. Both exit 0, so CI passes on either, while `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. `make signoff` prints the verdict line again as its last line, after the comparison, and CI ends with it, after the pending list. No release is cut while the verdict is OPEN.
 
-Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures, and holds the pass array's own extraction to signoff's), `make cost` (the cost of a transient time step, with and without KLU), `make pump` (the design-time benches of the pump half and its oscillator at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see "Pump half of the regulator"), `make loopgain` (the design-time AC loop gain of the amplifier with VCP held, in build/regulator/loopgain/loopgain.md), `make state` (the settled states at 1 mA and 10 mA that the dc, step and psr benches start from, benches/state/cpldo.ic and benches/state/cpldo_10ma.ic, which must be made again after every change of the regulator's netlist, see "The regulator", Benches), `make psr-ac` (the psr benches against an AC analysis with VCP held, and psr_lf at tt against the same run less a run with no tone, see "The regulator", Supply rejection), `make step-held` (the design-time step bench with VCP held, see "The load step", Benches), `make ratio` (the CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array, against the schematic, see "Pass device MP", Own extraction), `make stress-step` (the stress bench at a half and a quarter of its step, for the step error of the largest pair, see "The regulator", Stress step) and `make crossings` (the dc and stress benches at crossings of the specification's ranges from signoff/crossings.toml, and the dc bench at ff_hot on the 40 mismatch seeds, see "The regulator", Crossings). CI runs `make loopgain` too. `make pump` left CI when the regulator's benches came to hold its figures in the whole regulator (see "Pump half of the regulator", Benches).
+Smaller targets are `make netlist`, `make layout`, `make build`, `make compare` (which needs a signoff run on the current design point and refuses older figures, and holds the pass array's own extraction to signoff's), `make cost` (the cost of a transient time step, with and without KLU), `make pump` (the design-time benches of the pump half and its oscillator at every corner and the crossing at ss, -40 °C with 1.98 V in, tabulated and checked in build/pump/report.md, see "Pump half of the regulator"), `make loopgain` (the design-time AC loop gain of the amplifier with VCP held, in build/regulator/loopgain/loopgain.md), `make state` (the settled states at 1 mA and 10 mA that the dc, step, psr and loop benches start from, benches/state/cpldo.ic, benches/state/cpldo_10ma.ic and the two combined by the load in benches/state/cpldo_loads.ic, which must be made again after every change of the regulator's netlist, see "The regulator", Benches), `make psr-ac` (the psr benches against an AC analysis with VCP held, and psr_lf at tt against the same run less a run with no tone, see "The regulator", Supply rejection), `make loop-ac` (the loop bench against `make loopgain` at every corner and load, and at a second amplitude, see "The regulator", Loop bench), `make step-held` (the design-time step bench with VCP held, see "The load step", Benches), `make ratio` (the CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array, against the schematic, see "Pass device MP", Own extraction), `make stress-step` (the stress bench at a half and a quarter of its step, for the step error of the largest pair, see "The regulator", Stress step) and `make crossings` (the dc and stress benches at crossings of the specification's ranges from signoff/crossings.toml, and the dc bench at ff_hot on the 40 mismatch seeds, see "The regulator", Crossings). CI runs `make loopgain` too. `make pump` left CI when the regulator's benches came to hold its figures in the whole regulator (see "Pump half of the regulator", Benches).
 
 ## Tools
 
@@ -48,4 +48,4 @@ The machine provides ngspice, Magic, Netgen, KLayout, the PDK and `signoff`. `ma
 | `cpldo_pass` | laid out, DRC and LVS through `signoff`, signed off on the project's own reduction of signoff's RC extraction | the pass device MP, see "Pass device MP" |
 | `cpldo_pump_half` | schematic, with its cells `cpldo_prereg`, `cpldo_cco`, `cpldo_pump` and `cpldo_string` | pre-regulator, oscillator, pump and feedback string, see "Pump half of the regulator" |
 | `cpldo_amp`, `cpldo_core` | schematic | error amplifier, pull-up drive, RG and C2, and with MP and CL the core that design runs drive with VCP held, see "The regulator" |
-| `cpldo` | schematic, whose items of the dc, start, stress, step, psr_lf and psr_hf benches are met on the schematic except overstress_corners at its bar tightened by the step error, and no layout yet | the whole regulator, see "The regulator" and, for the load step, "The load step" |
+| `cpldo` | schematic, whose items of the dc, start, stress, step, psr_lf, psr_hf and loop benches are met on the schematic except overstress_corners at its bar tightened by the step error, and no layout yet | the whole regulator, see "The regulator" and, for the load step, "The load step" |

@@ -70,6 +70,7 @@ The regulator's schematic (cpldo, 169 kit devices with MP as one instance of 200
 | step | 3, and 3 for each of the faults pass_half and c2_removed_undershoot | 10 µs with the step and the release, and 8 µs with no step, 1 ns | 38.4 s | 39,380 in the second transient |
 | psr_lf | 3 | 102 µs from the 10 mA state, 1 ns | 222.9 s | 420,053 (tt in `make psr-ac`) |
 | psr_hf | 3, and 3 for the fault c2_removed | 12 µs from the 10 mA state, 1 ns | 27.3 s | 50,344 (tt in `make psr-ac`) |
+| loop | 3, and 3 for the fault miller_quarter | 7 µs at 1 mA and 7 µs at 10 mA, 1 ns | 47.8 s | |
 | psr_hf_held (`make psr-ac` only) | 0 | as psr_hf | about 27 s | |
 | settle_10ma (`make state` only) | 0 | 40 µs, 1 ns | about 80 s | |
 | settle (`make state` only) | 0 | 40 µs, 1 ns | about 80 s (before the cut, not timed again) | |
@@ -83,7 +84,7 @@ With the benches cut, the own extraction of the pass array and `make pump` out o
 
 ## Ledger
 
-The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: loop at the CPU a run that "OCAPS architecture", Budgets, allows it, and line, noise and the neighbour blocks at guesses. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the largest ratio that `make ratio` measured for the own extraction of the pass array in its runs of 2026-12-23 ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
+The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: line, noise and the neighbour blocks at guesses, and the layout faults. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the largest ratio that `make ratio` measured for the own extraction of the pass array in its runs of 2026-12-23 ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.
 
 | Bench or fault | Runs | Simulated time, largest step | CPU a run, schematic (s) | Schematic, all runs (s) | Extracted, all runs (s) |
 |---|---:|---|---:|---:|---:|
@@ -94,20 +95,20 @@ The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished desig
 | step (undershoot, release_overshoot) | 3 | 10 µs and 8 µs, 1 ns | 38.4 | 115 | 131 |
 | psr_lf | 3 | 102 µs from the 10 mA state, 1 ns | 222.9 | 669 | 758 |
 | psr_hf | 3 | 12 µs from the 10 mA state, 1 ns | 27.3 | 82 | 93 |
-| loop, estimate | 3 | both loads from their own states, 6 µs each after 1 µs, 1 ns | 40 | 120 | 136 |
+| loop (pm_1ma, pm_10ma) | 3 | both loads from their own states, 6 µs each after 1 µs, all tones at once, 1 ns | 47.8 | 143 | 162 |
 | line (stretch), estimate | 3 | not designed | 40 | 120 | 136 |
 | noise (stretch), estimate | 3 | not designed | 10 | 30 | 34 |
 | pga and att (stretch, neighbour blocks), estimate | 6 | not designed | 10 | 60 | 68 |
 | fault pass_half, the step bench | 3 | as step | 38.4 | 115 | 131 |
 | fault c2_removed_undershoot, the step bench | 3 | as step | 38.4 | 115 | 131 |
-| fault miller_quarter, the loop bench, estimate | 3 | as loop | 40 | 120 | 136 |
+| fault miller_quarter, the loop bench | 3 | as loop | 47.8 | 143 | 162 |
 | fault c2_removed, the psr_hf bench | 3 | as psr_hf | 27.3 | 82 | 93 |
 | fault diode_short_stress, the stress bench at ff_hot, and the re-extraction of its planted layout, estimate | 1 | as stress | 123.3 | 123 | 190 |
 | drc, lvs and pex of cpldo_pass | | | | 10 | 10 |
 | drc, lvs and pex of cpldo, fault diode_short_lvs and the tool faults, estimate of "OCAPS architecture", Budgets | | | | | 500 |
-| total | | | | 2,872 | 3,802 |
+| total | | | | 2,918 | 3,854 |
 
-The total lies within 5,400 CPU seconds with 1,598 s to spare, and about 1,100 s of it are estimates. psr_lf costs more than the 160 CPU seconds a run that "OCAPS architecture", Budgets, allows it, because coarser steps failed ("The regulator", Supply rejection), pending as miss:cost:psr_lf. The cost of the estimated rows is checked as each deck lands.
+The total lies within 5,400 CPU seconds with 1,546 s to spare, and about 800 s of it are estimates. psr_lf and loop cost more than the 160 and 40 CPU seconds a run that "OCAPS architecture", Budgets, allows them, psr_lf because coarser steps failed ("The regulator", Supply rejection), pending as miss:cost:psr_lf and miss:cost:loop. The cost of the estimated rows is checked as each deck lands.
 
 `bash .ci/run` on a clean clone of commit e9e5331, which added the regulator's benches to `signoff run` and `make loopgain` to CI, held to two cores (`taskset -c 0,1`) with an empty HOME and no stdin, took 1,953 s of wall time (32 min 33 s) and 3,471 s of CPU on 2026-12-23, within the 60 minutes of the CI budget. The tests took 138 s, the spec step of `signoff run` 1,300 s, and `make pump` most of the rest.
 

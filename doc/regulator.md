@@ -45,6 +45,7 @@ The sign-off benches of the regulator are plain decks in benches/ that signoff r
 | stress | two transients of 20 µs in one run: VIN ramps from 0 in 10 µs into 1 mA, the load steps to 10 mA at 15 µs and back at 17.5 µs; then the same from a start into 10 mA with the steps to 1 mA and back; every node saved | 0.5 ns | max_pair_v from t = 0 over both transients, max_forward_v in the steady windows (13 to 15 µs), max_forward_start_v over the whole of both |
 | psr_lf | from the settled state at 10 mA, VIN at the corner's supply with 20 mV at 10 kHz, 102 µs | 3 ns | psr_10k_db, psr_10k_deg, the fit's residual and trend_uv, fitted over the one whole period from 2 to 102 µs |
 | psr_hf | from the settled state at 10 mA, VIN at the corner's supply with 20 mV at 1 MHz, 12 µs | 1 ns | psr_1m_db, psr_1m_deg, the residual and f_cco_mhz, fitted over the ten whole periods from 2 to 12 µs |
+| loop | from the settled state at each load, 1 mA and then 10 mA in one deck, ten tones of 4 mV from 0.5 to 20 MHz between SENSE and VOUT, 7 µs each | 1 ns | pm_1ma_deg, pm_10ma_deg, ugf_1ma_khz, ugf_10ma_khz, the CCO frequency at each load, fitted from 1 to 7 µs (see Loop bench) |
 | step | from the settled state at 1 mA the load rises to 10 mA in 100 ns at 2.5 µs and falls back to 1 mA in 100 ns at 8 µs, 10 µs in all, then 8 µs with no step | 1 ns | undershoot_mv, undershoot_at_ns, noload_mv, vout_final_v, recovery_us, q_ng_pc, vcp_drop_mv, mu_peak_ua, overshoot_mv, overshoot_at_ns (see "The load step", Benches) |
 | settle | VIN ramps from 0 in 10 µs into 1 mA, 40 µs in all, every node saved | 1 ns | none; `make state` writes its last time point into benches/state/cpldo.ic, with the mean of VCP over the last 2 µs as `vcp_settled` for the held step bench and the loop gain |
 | settle_10ma | the same into 10 mA | 1 ns | none; `make state` writes its last time point into benches/state/cpldo_10ma.ic |
@@ -118,7 +119,7 @@ At fs and 125 °C with 1.98 V in, VOUT sits 5.5 mV higher at 1 mA than at 10 mA 
 
 ## Loop gain with VCP held
 
-The sign-off loop bench is not built yet. Until it is, `make loopgain` runs an AC analysis of cpldo_core at every corner and both loads, with the loop broken by a voltage source between VOUT and SENSE, T = -V(VOUT)/V(SENSE). VCP's level is held through 1 H at `vcp_settled` of the state table for the corner's supply, and at AC the pump is its output resistance 1/(2 f Cfly), with f the loop frequency `cco_loop_mhz` of the design point (6 MHz) and Cfly of 4 pF (20.8 kΩ), and with CR of the design point (40 pF) to VOUT. All of these are read from designs/cpldo.toml and benches/state/cpldo.ic. Holding VCP ideally overstated the margin at ff_hot (finding A4 of "Design review findings"). The figures below are from `make loopgain` of 2026-12-23 on the design with MP at L 0.3 µm, C2 of 5 pF and CR of 40 pF.
+`make loopgain` runs an AC analysis of cpldo_core at every corner and both loads, with the loop broken by a voltage source between VOUT and SENSE, T = -V(VOUT)/V(SENSE). VCP's level is held through 1 H at `vcp_settled` of the state table for the corner's supply, and at AC the pump is its output resistance 1/(2 f Cfly), with f the loop frequency `cco_loop_mhz` of the design point (6 MHz) and Cfly of 4 pF (20.8 kΩ), and with CR of the design point (40 pF) to VOUT. All of these are read from designs/cpldo.toml and benches/state/cpldo.ic. Holding VCP ideally overstated the margin at ff_hot (finding A4 of "Design review findings"). The figures below are from `make loopgain` of 2026-12-23 on the design with MP at L 0.3 µm, C2 of 5 pF and CR of 40 pF.
 
 | Corner | Load | DC gain | Unity-gain frequency | Phase margin | Gain margin |
 |---|---|---|---|---|---|
@@ -130,6 +131,29 @@ The sign-off loop bench is not built yet. Until it is, `make loopgain` runs an A
 | ff_hot | 10 mA | 39.1 dB | 3.42 MHz | 110.4° | 18.7 dB |
 
 CM and RM were derived again with the first stage's own poles in the AC run, with VCP held ideally and the pull-up drive still without standing current. The loop gain-bandwidth k·gm1/CM, with k = 0.5, gm1 near 50 µS at 2 µA and CM of 1 pF, is about 4 MHz, and the follower and CL bring the crossover to 2 to 3 MHz. The gate capacitance of M1 (W 40 µm, L 2 µm) with the 300 kΩ of the divider put a pole near the crossover, and without CF the margin was 42°. CF of 0.5 pF gave 59° at ff_hot, 0.3 pF gave 63°, and with CF of 0.3 pF RM of 5, 10, 15, 20 and 30 kΩ gave 63, 67, 70, 73 and 79° at ff_hot and 10 mA. RM of 15 kΩ was chosen, which put the zero of CM below the crossover without a doublet far below it. The pull-up drive, which carries a standing current, adds a path from FB to NG that bypasses CM. With the first design (MP at L 0.5 µm, C2 of 10 pF, CR of 20 pF, the drive at half its gain) `make loopgain` of 2026-12-23 gave a margin of 86.7 to 93.4° and the gain margin 18.8 to 27.5 dB. The smaller C2 and gate capacitance of MP and the stronger drive raised the crossover to 3.4 to 5.5 MHz, the phase there above 90°, and lowered the gain margin to 12.2 dB at tt and 1 mA.
+
+## Loop bench
+
+The loop bench (benches/loop.sp) measures the loop gain in the whole regulator with the pump running. Ten sources in series between SENSE and VOUT inject 4 mV each at 0.5, 1, 2, 3, 4, 5, 7, 10.5, 14 and 20 MHz at once, every tone a whole number of periods in the window from 1 to 7 µs. The deck runs 7 µs at 1 mA and then, after `alterparam` and `reset`, 7 µs at 10 mA, each from its own settled state: benches/state/cpldo_loads.ic, which `make state` writes from the two state tables, picks the values of each node by the load parameter. The post script measures the CCO frequency over the window, fails when a tone lies within 0.5 MHz of the CCO or of its second or third harmonic, and fits V(SENSE) and V(VOUT) with the tones, the three harmonics and the trend. T = -V(VOUT)/V(SENSE) at each tone, the crossover is interpolated on log frequency and log magnitude, and the margin on the unwrapped phase. It prints pm_1ma_deg, pm_10ma_deg, ugf_1ma_khz, ugf_10ma_khz and the CCO frequency at each load. At the three corners of the specification the CCO comes closest at ff_hot and 10 mA, 0.59 MHz above the 5 MHz tone. The figures are from `make loop-ac` of 2026-12-23.
+
+| Corner | pm_1ma_deg | ugf_1ma_khz | pm_10ma_deg | ugf_10ma_khz | CCO at 1 mA and 10 mA | Limit |
+|---|---|---|---|---|---|---|
+| tt | 102.3° | 4765 kHz | 108.9° | 4988 kHz | 8.30, 7.75 MHz |  |
+| ss_cold | 101.1° | 5104 kHz | 106.8° | 5374 kHz | 9.53, 9.19 MHz |  |
+| ff_hot | 104.9° | 3782 kHz | 111.8° | 3710 kHz | 6.22, 5.59 MHz | specification rows pm_1ma and pm_10ma, at least 55° |
+
+`make loop-ac` runs the bench at the three corners and again at tt with 2 mV a tone, and `python -m ocaps.loopcompare` holds it to `make loopgain` at every tone, and the two amplitudes to each other. The table is from `make loop-ac` of 2026-12-23 (build/loop/compare.md). The bench agrees with the AC analysis within 1.3 dB and 2.0° at every corner and load, and the two amplitudes within 0.20 dB and 1.0°. The pump, which the AC analysis holds, shifts the loop gain little, unlike the supply rejection at 1 MHz (see Supply rejection).
+
+| Corner | Load | Phase margin, bench and AC (°) | Unity-gain frequency, bench and AC (MHz) | Largest gap of abs(T) at a tone (dB) | Within 3.5 dB and 10° |
+|---|---|---|---|---|---|
+| ff_hot | 1 mA | 104.9, 106.4 | 3.78, 3.75 | -0.26 at 10.5 MHz | yes |
+| ff_hot | 10 mA | 111.8, 110.4 | 3.71, 3.42 | +1.22 at 20 MHz | yes |
+| ss_cold | 1 mA | 101.1, 103.1 | 5.10, 5.37 | -0.59 at 14 MHz | yes |
+| ss_cold | 10 mA | 106.8, 108.4 | 5.37, 5.54 | -0.32 at 14 MHz | yes |
+| tt | 1 mA | 102.3, 104.3 | 4.77, 4.76 | -0.35 at 14 MHz | yes |
+| tt | 10 mA | 108.9, 109.3 | 4.99, 5.14 | -0.14 at 7 MHz | yes |
+
+The fault miller_quarter draws CM at a quarter of its size (tests/faults/miller_quarter.patch on designs/cpldo.toml). A copy of the project with the patch read pm_1ma of 31.8 to 38.7° and pm_10ma of 49.9 to 56.9° with the crossover at 8.4 to 12.9 MHz (`signoff sim signoff/cpldo.toml loop --schematic` in the copy, 2026-12-23), so its entry fails spec:pm_1ma/schematic, and `signoff run` of 2026-12-23 (`make signoff`) caught it.
 
 ## Departures from the architecture
 
