@@ -82,6 +82,8 @@ The stress bench at 0.2 ns and 24 µs took 307 to 327 s of analysis time a run, 
 
 With the benches cut, the own extraction of the pass array and `make pump` out of CI, `bash .ci/run` on a clean clone of commit 09bbd18, held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, took 1,011 s of wall time (16 min 51 s) and 1,717 s of CPU on 2026-12-23, within the 25 minutes asked of it and the 60 minutes of the CI budget. The tests took 196 s, the spec step of `signoff run` 614 s and the faults 132 s, while the machine's other six cores ran design-time simulations.
 
+With the psr_lf, psr_hf and loop benches and the faults c2_removed and miller_quarter added, `bash .ci/run` on a clean clone of commit a930931 (the psr benches) took 1,638 s of wall time (27 min 18 s) and 2,887 s of CPU, and on a clean clone of commit 100af72 (with the loop bench) 1,716 s (28 min 36 s) and 3,049 s of CPU on 2026-12-23, each held to two cores (`taskset -c 0,1`) with an empty HOME, no stdin and CI=true, within the 60 minutes of the CI budget. In the second the tests took 229 s, the spec step of `signoff run` 1,171 s and the faults 246 s. CI now runs more than the 25 minutes that the bench cuts reached, because psr_lf alone costs about 670 s of CPU.
+
 ## Ledger
 
 The ledger prices a whole `signoff run signoff/cpldo.toml` of the finished design, with the faults, against the 5,400 CPU seconds of "OCAPS architecture", Budgets. It has a row for every bench that signoff runs or will run for a row of the specification, stretch rows included, and for every fault that the specification names. Rows with a committed deck are priced from the runs of the table above, and the rest are estimates until their decks exist: line, noise and the neighbour blocks at guesses, and the layout faults. A fault is priced as the bench of the row that it re-runs. The extracted column multiplies the schematic by 1.133, the largest ratio that `make ratio` measured for the own extraction of the pass array in its runs of 2026-12-23 ("Pass device MP", Own extraction), and holds until the rest of the regulator is laid out.

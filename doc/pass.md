@@ -47,11 +47,11 @@ The cost of the extracted array inside the regulator is measured by `make ratio`
 | Attempt | Devices | Resistors | Ratio | VGS at 1 mA and 10 mA against signoff's extraction of the committed drawing |
 |---|---:|---:|---:|---|
 | 1. signoff's extraction of the committed drawing, 200 fingers of 10 µm | 200 | 4,430 | 7.32 (0.45 ms a Newton iteration on the schematic, 3.57 ms extracted) | itself |
-| 2. signoff's extraction of 80 fingers of 25 µm, on a copy of the design point | 80 | 2,377 | 2.49 | not comparable, a different design point; its extracted less schematic VGS at 10 mA was 2.69, 2.71 and 2.68 mV at tt, ss_cold and ff_hot |
+| 2. signoff's extraction of 80 fingers of 25 µm, on a copy of the design point | 80 | 2,377 | 2.49 | not comparable, a different design point. Its extracted less schematic VGS at 10 mA was 2.69, 2.71 and 2.68 mV at tt, ss_cold and ff_hot |
 | 3. Magic's own RC extraction with coarser thresholds | 200 | 11,002 to 33,031 before any reduction | not run | not run |
 | 4. the own extraction above, signoff's network reduced to four groups | 4 | 13 | 0.98 and 0.99 in two runs | equal to 1 µV at 1 mA and 10 mA at every corner |
 
-Attempt 2 ran `make ratio` and the pass bench in a copy of the project whose design point had 80 fingers of 25 µm (100 fingers of 20 µm gave 2,765 resistors and 100 devices and was not simulated). Fingers wider than about 28 µm would put the middle of a finger more than 15 µm from the p-tap strips between the rows, which the kit's latch-up rule forbids, so wider fingers alone cannot reach a ratio of 2. Attempt 3 ran Magic with signoff's script and `extresist tolerance` of 1, 10 and 100 (33,031 resistors each) or `extresist threshold` of 1, 5 and 20 ohm (14,488, 13,842 and 11,002), before any reduction, against 34,751 with signoff's settings; none came near the 4,430 that signoff simulates after its own reduction, so none was simulated. The decks of attempts 2 and 3 are not committed. Attempt 4 is the committed lever. `make ratio` of 2026-12-23 gave 29,800 Newton iterations in 14.62 s of CPU on the schematic and 28,912 in 13.82 s with the own extraction, 0.490 and 0.478 ms an iteration, a ratio of 0.98, and a second run 0.99. An earlier run of the same day, with the bodies of the groups tied to VOUT itself, gave 1.13 (0.509 and 0.577 ms), and the ledger of "Flow and its cost" is priced at that larger figure. The spread between such runs, about 10 %, is that of a shared machine. That earlier form put VGS at 10 mA 0.21 to 0.22 mV above signoff's extraction and the strap drop at 1.07 to 1.08 of it, because the bodies sit 1.24 mV up the source network at 10 mA and not at VOUT. With the bodies on their own node the two extractions agree to 1 µV, so the grouping of the fingers costs no accuracy in the pass bench.
+Attempt 2 ran `make ratio` and the pass bench in a copy of the project whose design point had 80 fingers of 25 µm (100 fingers of 20 µm gave 2,765 resistors and 100 devices and was not simulated). Fingers wider than about 28 µm would put the middle of a finger more than 15 µm from the p-tap strips between the rows, which the kit's latch-up rule forbids, so wider fingers alone cannot reach a ratio of 2. Attempt 3 ran Magic with signoff's script and `extresist tolerance` of 1, 10 and 100 (33,031 resistors each) or `extresist threshold` of 1, 5 and 20 ohm (14,488, 13,842 and 11,002), before any reduction, against 34,751 with signoff's settings. None came near the 4,430 that signoff simulates after its own reduction, so none was simulated. The decks of attempts 2 and 3 are not committed. Attempt 4 is the committed lever. `make ratio` of 2026-12-23 gave 29,800 Newton iterations in 14.62 s of CPU on the schematic and 28,912 in 13.82 s with the own extraction, 0.490 and 0.478 ms an iteration, a ratio of 0.98, and a second run 0.99. An earlier run of the same day, with the bodies of the groups tied to VOUT itself, gave 1.13 (0.509 and 0.577 ms), and the ledger of "Flow and its cost" is priced at that larger figure. The spread between such runs, about 10 %, is that of a shared machine. That earlier form put VGS at 10 mA 0.21 to 0.22 mV above signoff's extraction and the strap drop at 1.07 to 1.08 of it, because the bodies sit 1.24 mV up the source network at 10 mA and not at VOUT. With the bodies on their own node the two extractions agree to 1 µV, so the grouping of the fingers costs no accuracy in the pass bench.
 
 The pass cell's schematic draws MP as 200 fingers of one device each, while the regulator's netlist writes MP as one instance with nf = 200. With the continuous models the two forms differ: the reduction written as one device with nf = 200 read VGS at 1 mA 0.72 mV below the four groups with m at ss_cold and 0.69 mV above them at ff_hot (the pass bench through a copy of signoff/cpldo.toml that named the reduction, with nf in place of m, on 2026-12-23, not committed). That is why the groups use m and mult rather than nf. Whether the regulator's netlist should write MP the same way is not settled yet.
 
