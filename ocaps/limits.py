@@ -18,15 +18,19 @@ class Corner:
     vdd: float
 
 
-def corners(path=LIMITS):
-    """The corners of the specification by name, in the order of the limits file."""
-    path = Path(path)
+def _load(path):
     try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
+        return tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise LimitsError(f"{path}: file not found") from None
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise LimitsError(f"{path}: invalid TOML, {' '.join(str(error).split())}") from None
+
+
+def corners(path=LIMITS):
+    """The corners of the specification by name, in the order of the limits file."""
+    path = Path(path)
+    data = _load(path)
 
     found = {}
     for entry in data.get("corner", []):
@@ -49,12 +53,7 @@ def corners(path=LIMITS):
 def spec_max(name, path=LIMITS):
     """The max of the specification row name."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise LimitsError(f"{path}: file not found") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise LimitsError(f"{path}: invalid TOML, {' '.join(str(error).split())}") from None
+    data = _load(path)
     rows = [entry for entry in data.get("spec", []) if entry.get("name") == name]
     if len(rows) != 1:
         raise LimitsError(f"{path}: {len(rows)} [[spec]] rows named {name}, not one")

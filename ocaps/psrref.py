@@ -2,13 +2,12 @@
 
 import argparse
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ocaps import ratio, regbench
+from ocaps import regbench, sim
 from ocaps.measure import pump, tone
 from ocaps.pumpbench import BenchError
 from ocaps.pumpreport import ReportError, read_figures
@@ -29,16 +28,12 @@ def quiet_deck(text):
 
 
 def prepare(run, out):
-    run, out = Path(run), Path(out)
-    spiceinit = run.parent.parent.parent / "spice" / ".spiceinit"
-    for path in (run / "run.sp", run / "cells.spice", spiceinit):
-        if not path.is_file():
-            raise ReferenceError(f"{path}: not found")
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
-    shutil.copy(run / "cells.spice", out / "cells.spice")
-    shutil.copy(spiceinit, out / ".spiceinit")
-    (out / "run.sp").write_text(quiet_deck((run / "run.sp").read_text(encoding="utf-8")), encoding="utf-8")
+    try:
+        out = sim.copy_run(run, out)
+    except sim.SimError as error:
+        raise ReferenceError(str(error)) from None
+    deck = out / "run.sp"
+    deck.write_text(quiet_deck(deck.read_text(encoding="utf-8")), encoding="utf-8")
     return out
 
 
@@ -68,9 +63,9 @@ def main(argv=None):
     try:
         direct = read_figures(args.run / "post.log", names=("psr_10k_db",))["psr_10k_db"]
         folder = prepare(args.run, args.out)
-        ratio.simulate(folder)
+        sim.run_copy(folder)
         subtracted = difference_db(args.run / "psr_lf.raw", folder / "psr_lf.raw")
-    except (ReferenceError, ReportError, BenchError, ratio.RatioError) as error:
+    except (ReferenceError, ReportError, BenchError, sim.SimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     gap = subtracted - direct

@@ -1,13 +1,12 @@
 """CPU a Newton iteration of the dc bench at tt with MP replaced by the extracted pass array, against the schematic."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from ocaps import sim
 
 # "OCAPS architecture", Budgets: the extracted netlist against the schematic
 BUDGET = 2.0
@@ -48,22 +47,10 @@ def extracted_cells(cells, array):
 
 def prepare(run, array, out):
     """A schematic and an extracted copy of the run folder of signoff sim, under out."""
-    run, out = Path(run), Path(out)
-    missing = [name for name in DECK_FILES if not (run / name).is_file()]
-    if missing:
-        raise RatioError(f"{run}: no {', '.join(missing)}")
-    spiceinit = run.parent.parent.parent / "spice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise RatioError(f"{spiceinit}: not found")
-    folders = {}
-    for name in ("schematic", "extracted"):
-        folder = out / name
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        for file in DECK_FILES:
-            shutil.copy(run / file, folder / file)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        folders[name] = folder
+    try:
+        folders = {name: sim.copy_run(run, Path(out) / name, DECK_FILES) for name in ("schematic", "extracted")}
+    except sim.SimError as error:
+        raise RatioError(str(error)) from None
     cells = folders["extracted"] / "cells.spice"
     cells.write_text(extracted_cells(cells.read_text(encoding="utf-8"), Path(array).read_text(encoding="utf-8")))
     return folders
@@ -71,15 +58,11 @@ def prepare(run, array, out):
 
 def simulate(folder):
     """ngspice on the folder's deck, one thread, with the CPU time of the process written to cpu.txt."""
-    folder = Path(folder)
-    env = {**os.environ, "HOME": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "w", encoding="utf-8") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise RatioError(f"{folder}: ngspice exited with {process.returncode}, see run.log")
-    (folder / "cpu.txt").write_text(f"cpu_s = {usage.ru_utime + usage.ru_stime:.3f}\n", encoding="utf-8")
+    try:
+        cpu = sim.run_copy(folder)
+    except sim.SimError as error:
+        raise RatioError(str(error)) from None
+    (Path(folder) / "cpu.txt").write_text(f"cpu_s = {cpu:.3f}\n", encoding="utf-8")
 
 
 def read_run(folder):

@@ -425,13 +425,17 @@ def step_figures(folder, netlist=None, before=None, after=None, final=None, rele
     return out, lines
 
 
+def netlist_text(netlist):
+    try:
+        return Path(netlist).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{netlist}: netlist not found") from None
+
+
 def trend_bound(netlist):
     """The bound on the fitted drift of VOUT that the deck writes as .param trend_bound_uv, in volts."""
     netlist = Path(netlist)
-    try:
-        text = netlist.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise BenchError(f"{netlist}: netlist not found") from None
+    text = netlist_text(netlist)
     found = TREND_BOUND.findall(text)
     if len(found) != 1:
         raise BenchError(f"{netlist}: trend_uv: {len(found)} lines of .param trend_bound_uv, not one")
@@ -490,10 +494,7 @@ def spice_number(text):
 def injection_tones(netlist):
     """The frequencies of the deck's injection sources, each once."""
     netlist = Path(netlist)
-    try:
-        text = netlist.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise BenchError(f"{netlist}: netlist not found") from None
+    text = netlist_text(netlist)
     tones = [spice_number(found) for found in INJECTION.findall(text)]
     if len(tones) < 2:
         raise BenchError(f"{netlist}: {len(tones)} injection sources, at least two are needed for a crossover")

@@ -75,3 +75,32 @@ def run(folder, deck, name="run.sp", timeout=600):
         if lowered.startswith("error") or "fatal" in lowered:
             raise SimError(f"{folder / name}: {line.strip()}")
     return output
+
+
+def copy_run(run, out, files=("run.sp", "cells.spice")):
+    """A fresh copy of files of a run folder of signoff sim in out, with signoff's .spiceinit beside them."""
+    run, out = Path(run), Path(out)
+    # signoff keeps the .spiceinit of its runs in the spice folder beside spec
+    spiceinit = run.parent.parent.parent / "spice" / ".spiceinit"
+    for path in [run / name for name in files] + [spiceinit]:
+        if not path.is_file():
+            raise SimError(f"{path}: not found")
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    for name in files:
+        shutil.copy(run / name, out / name)
+    shutil.copy(spiceinit, out / ".spiceinit")
+    return out
+
+
+def run_copy(folder):
+    """ngspice on the deck of a copied run folder, one thread, its log in run.log, and its CPU time in seconds."""
+    folder = Path(folder)
+    env = {**os.environ, "HOME": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+    with open(folder / "run.log", "w", encoding="utf-8") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SimError(f"{folder}: ngspice exited with {code}, see run.log")
+    return usage.ru_utime + usage.ru_stime
