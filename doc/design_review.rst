@@ -311,7 +311,7 @@ Pass device
      - tests/test_reduce.py, the swapped drain and source case.
      - Met in the pytest run of 2026-12-23.
    * - E4
-     - `ocaps compare-reduced` passed on figures older than the reduced netlist after its resistors were changed by hand.
+     - `ocaps compare-reduced` passed on figures older than the reduced netlist after its resistors were edited in a copy of the project.
      - minor
      - The command refuses figures older than the reduced netlist or signoff's extraction.
      - tests/test_compare.py, the case of figures older than the reduced netlist.
