@@ -14,10 +14,10 @@ The cell cpldo is the whole regulator. An nfet_01v8_lvt source follower MP passe
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
-| VIN | supply | 1.62 to 1.98 V | input, the drains of MP and the deep n-well of MP |
+| VIN | supply | 1.62 to 1.98 V, reached from 0 V in 10 µs or more | input, the drains of MP and the deep n-well of MP. The start and stress benches ramp VIN in 10 µs. A 1 µs ramp fails the overstress row at ff, 125 °C with 1.98 V in |
 | VOUT | output | 1.2 V | regulated output, 1 to 10 mA, with CL of 100 pF inside the block |
 | SENSE | input | tied to VOUT | top of the divider, which draws 1 µA, so a source between VOUT and SENSE can inject the loop-gain probe |
-| VREF | input | 0.6 V | reference, VOUT is 2 × VREF |
+| VREF | input | 0.6 V from a low-impedance (buffered) source, as in every bench | reference, VOUT is 2 × VREF. Through 10 kΩ, psr_1m fails at ff, 125 °C with 1.62 V in |
 | VSS | ground | 0 V | ground and substrate |
 
 ## Circuit
